@@ -1,0 +1,120 @@
+Drifold design review
+=====================
+
+The plan was reviewed before design by reading it against the specification, with cases worked by
+hand from the kit's model cards. Later cases came from a second reading of the plan and from the
+first transistor runs. Each row gives the failing case, how much it matters, the fix, the test or run
+that covers it and where it stands. The runs named here are recorded with their numbers in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 16 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A model built from A_match, gm, eta_sw and Reff leaves out the current lost through the
+       coupling capacitors and the loading of the IF by the quad. It reads about 3 dB above the
+       transistors at every corner, against a 0.5 dB limit.
+     - blocks model_gain
+     - The model's transconductance is Gdel, the current delivered into SP and SN from a gm, cc,
+       quad and sink run. Zconv comes from a quad, sink, load and dac run with the real IF load.
+     - model bench gain_error_db at the four corners, and a test that the model's gain is the
+       product of its parameters
+     - model not built
+   * - R2
+     - The only cubic term of the planned model sat on the inverter, whose n and p terms cancel, so
+       the model's IIP3 would pass whatever the quad or the IF did.
+     - blocks iip3
+     - c3 is fitted from the core's compression with the LO on and the IF loaded as in use, and the
+       model clips the per-side current at the sink current.
+     - twotone at tt against the model's IIP3, and the circuit fault that raises RL
+     - model not built
+   * - R3
+     - A plain self-biased inverter carries about a quarter of its current at ss_cold, which costs
+       5 to 6 dB of gain at the slow corners.
+     - blocks conv_gain
+     - A pfet tail fixes the current, with a MIM at VP. See P1 for the gate bias this kit needs.
+     - gm_op at the four corners and the crossings, conv_gain at every corner
+     - fixed, 10.5 to 14.2 mS a side
+   * - R4
+     - A differential kick cannot show the common-mode self-bias loop, which is the loop that can
+       ring.
+     - stability row untested
+     - Kicks in phase and out of phase, each mode measured on its own, early window 0 to 20 ns and
+       late window 200 to 300 ns, ring_ratio printed for each mode.
+     - stability at every corner
+     - fixed
+   * - R5
+     - A VLOCM replica made of diodes alone sits too high and pushes the switches toward triode; a
+       replica between two current sources has no defined voltage.
+     - degrades iip3 and ip1db
+     - The replica switch runs at the zero-crossing current density and stands on a res_high_po
+       that sets SP near 0.35 V.
+     - headroom at every corner and the crossings (VLOCM, SP, least sink VDS, on-switch margin)
+     - fixed; VLOCM reads 1.1 to 1.2 V in this kit, SP 0.29 to 0.38 V
+   * - R6
+     - The LO MIMs pass no DC, so an .op cannot hold a switching state and all four switches
+       conduct in the s11 and nf benches.
+     - degrades nf, s11 slightly
+     - Each state is held by DC currents into LGP and out of LGN through the LO bias resistors.
+     - s11 and nf print V(LGP,LGN) and the switch currents
+     - fixed
+   * - R7
+     - The bit-by-bit search never reads code 0, and an offset beyond the range is written out
+       without an error.
+     - production escape
+     - The procedure reads the neighbours of the last code, code 0 too, and stops when the chosen
+       code is 0 or 31 with a reading above one step.
+     - trim tests (null between 0 and 1, +40 mV and -40 mV)
+     - fixed
+   * - R8
+     - p1db was budgeted at one CPU-minute and the CI CPU time was never summed.
+     - CI time
+     - p1db runs a reference and two bracketing levels, each trim sample is one ngspice session and
+       the whole run is held under 180 CPU-minutes.
+     - CPU time of each bench from the signoff logs
+     - open until the whole run is timed
+   * - R9
+     - if_mhz from a Fourier sum at 10 MHz is 10 by construction, so function_corners cannot fail.
+     - row cannot fail
+     - if_mhz comes from the zero crossings of V(IFP,IFN) over the last five IF periods.
+     - case deck with the LO at 2.420 GHz, which must read near 20 MHz
+     - fixed
+   * - R10
+     - The noise budget left out the sinks and the switching pairs.
+     - degrades nf_dsb
+     - The budget carries them; the stretch row may print unmet at ss_hot.
+     - nf at ss_hot
+     - unmet at ss_hot (stretch)
+   * - P1
+     - In this kit an nfet over a pfet at 0.8 mA needs VGS_n + VSG_p of about 1.85 V at ss_cold,
+       so a self-biased inverter stack cannot fit 1.62 V with a tail, whatever the widths.
+     - blocks conv_gain and headroom
+     - The pfet gates are AC-coupled and biased from PBG, a replica of one pfet finger whose source
+       stands 0.3 V below VDD, so VP tracks VDD - 0.3 V at every corner. The tail's reference
+       copies the tail and pfet pair at the same VSD.
+     - gm_op at the four corners and the crossings
+     - fixed
+   * - C1
+     - Only the core's own row runs on the extracted core, so trimmed offset, S11 and power can
+       pass on the schematic while layout coupling moves them. An unbalanced 5 fF from LGP to GP
+       adds 4.7 mV of self-mixing offset at tt; trim removes it at 27 C and 0.25 mV returns at
+       -40 C.
+     - binding rows judged on the wrong netlist
+     - Once the core is drawn, conv_gain, s11, trim over all 20 samples and power run on its
+       extracted netlist against the locked limits, with their CPU time budgeted.
+     - selfmix design run; the extracted rows when the core is drawn
+     - core not drawn
+   * - C2
+     - Model parameters taken from schematic blocks cannot follow the extracted core within 0.5 dB.
+     - blocks model_gain after layout
+     - XP, XN, SP and SN are labelled in the layout, and Gdel, Zconv, c3 and the offsets come from
+       the extracted core. The model is compared with the whole circuit holding that core.
+     - model bench at the four corners after layout
+     - model not built

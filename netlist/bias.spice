@@ -1,0 +1,38 @@
+.subckt bias VDD VSS IREF LOP LON LGP LGN PBT PBG NBS NBD NCD
+
+* REFERENCE
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA reference diode; sinks are 25 of it
+XRNB IREF NBS VSS sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm and the MIM keep RF and bench noise off the sink gates
+XCNB NBS VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XMN1 PBG IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pfet-gate replica
+XMN2 PBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the tail reference
+
+* PFET GATE REPLICA
+* The gm pfets have AC-coupled gates, biased here so that their sources (VP) sit 0.3 V below VDD.
+* A self-biased inverter stack needs VGS_n + VSG_p, which is 1.85 V at ss_cold in this kit.
+XRPG VDD VPR VSS sky130_fd_pr__res_high_po_0p35 l=14.3 $ 15 kohm, 0.3 V across the tail
+XMPR PBG PBG VPR VPR sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one gm pfet finger at its current density
+XCPG PBG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* TAIL REFERENCE
+XMPT VQ PBT VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail finger, held at the tail's 0.3 V by the cascode below
+XMPC PBT PBG VQ VQ sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gm pfet replica as cascode, so VQ tracks VP
+XCPT PBT VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* LO COMMON MODE
+* The replica switch runs at the quad's zero-crossing current density and stands on 0.35 V, where SP and SN should sit.
+XMPV VLOCM PBT VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=0.35 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08 $ 25 uA
+XMNR VLOCM VLOCM VRS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one quad finger at 0.25 mA per 40 um
+XRRS VRS VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ 14 kohm, 0.35 V
+XCLM VLOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* LO COUPLING
+XCLP LOP LGP sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF against 0.12 pF of quad gates
+XCLN LON LGN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XRLP LGP VLOCM VSS sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm
+XRLN LGN VLOCM VSS sky130_fd_pr__res_high_po_0p35 l=9.3
+
+* DAC FEEDS
+XMPD1 NBD PBT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA
+XMPD2 NCD PBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA
+.ends

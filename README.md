@@ -1,0 +1,69 @@
+# Drifold
+
+Drifold is a double-balanced down-conversion mixer for a 2.4 GHz ISM receiver, built as a SKY130
+hard macro. It takes RF from 2.400 to 2.4835 GHz from a 100 ohm differential source and an LO of
+0 dBm available power from 100 ohm, and gives a low IF of 1 to 20 MHz into 2 pF per side and 10 kohm
+differential. Each side's transconductor is an nfet under a pfet on one current (current reuse), so
+its gm is gmn + gmp, and it is AC-coupled into the sources of an nfet switching quad that has its own
+current sinks (folded switching). A 5-bit thermometer DAC on the IF nodes trims the offset in
+production.
+
+```
+                                  VDD
+                                   |  tail 1.6 mA (PBT), VP held by a MIM
+        match (schematic)          VP       drifold_core                                IFP  IFN
+RFP -|C|-Ls-+-- GP --> gm: nfet under pfet -- XP -|cc|-- SP -+-> quad: 4 nfet --------+--> load: 2 x 1 kohm to VDD
+            |   Cp     pfet gate AC-coupled, biased from PBG  |    gates LGP, LGN      +--> dac: 31 steering units
+            RT/2 x 2, centre tap to VSS by a MIM              |                        ^  T0..T30, TB0..TB30
+RFN -|C|-Ls-+-- GN --> gm: nfet under pfet -- XN -|cc|-- SN -+    sink: 2 nfet <-- NBS |
+LOP, LON -|C|-- LGP, LGN, R to VLOCM <-- bias: IREF mirrors, replicas --> PBT, PBG, NBS, NBD, NCD, VLOCM
+TRIM4..0 -------------------------------------------------> trimdec (SystemVerilog, sky130_fd_sc_hd) -+
+```
+
+## Results
+
+Figures are on the schematic with estimated wire loads; the core is not drawn yet. Each names the
+run that made it.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RFP, RFN | input | RF, 100 ohm differential, DC-blocked in the match |
+| LOP, LON | input | LO sine, AC-coupled and high impedance |
+| IFP, IFN | output | IF, DC-coupled near VDD - 0.55 V |
+| IREF | input | 20 uA into the pin from a source at VDD |
+| TRIM4..TRIM0 | input | static trim code at CMOS levels, 16 is midscale; a higher code lowers V(IFP,IFN) |
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+- `make sim` builds the decoder netlist and runs the whole circuit at typical (conv_gain, power,
+  s11, nf, p1db, stability, startup) and prints each bench's figures.
+- `make check` builds everything from source, runs the tests in `tests/`, runs `signoff run` on
+  `signoff/drifold.toml` and prints `signoff/pending`. `.ci/run` installs what it needs and calls
+  it.
+
+The tools are the ones of the machine: ngspice with the SKY130 models under `$PDK_ROOT`, yosys with
+`read_slang`, tclsh 8.6 with tcllib, GNU make and patch, and `signoff`, the project's sign-off
+command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that
+everything that failed is on the pending list, and the macro is not signed off while a row stands
+there.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `netlist/` | one block a file, and the hierarchy files `drifold_core.spice` and `drifold.spice` |
+| `rtl/` | `trimdec.sv`, the trim decoder |
+| `scripts/` | `trimdec_spice.tcl`, which synthesises the decoder with yosys and writes `build/trimdec.spice` |
+| `benches/` | one ngspice deck a bench, the shared fixture, the IF measurements and the trim bench driver |
+| `trim/` | `trim.tcl`, the production trim procedure |
+| `tests/` | tcltest files, case decks in `cases/` and planted faults in `faults/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |

@@ -1,0 +1,102 @@
+# Drifold design notes
+
+These notes keep the numbers of the design runs and every design failure met, with its cause and
+fix. Each figure names the run that made it. `signoff sim` runs are on the schematic with the
+estimated wire loads, at the named corner of `signoff/drifold.toml`; `--at` moves the temperature or
+supply of that corner to reach a crossing.
+
+## Transconductor
+
+Each side is an nfet_01v8 (16/0.15) under a pfet_01v8 (96/0.15), and one pfet tail (400/0.35) feeds
+both pfet sources at VP. The nfet gate is self-biased from its drain through 20 kohm. The pfet gate
+is AC-coupled from the same input through 1.45 pF and biased from PBG, so the RF sees gmn + gmp on
+one current.
+
+### Failure: the inverter stack does not fit 1.62 V
+
+- Seen: a diode sweep of the kit's devices at 1.1 mA (nfet 100/0.15, pfet 250/0.15) gave
+  VGS_n + VSG_p of 1.60 V at tt and 1.85 V at ss_cold. A self-biased inverter needs that whole sum
+  across it, so no tail fits under 1.62 V. The pfet threshold also rises steeply with L in this
+  kit: at 1.1 mA in 250 um the pfet needs 0.83 V at L = 0.15 um and 0.94 V at 0.18 um (tt), so the
+  longer pfet of the plan makes it worse.
+- Cause: the plan assumed thresholds near 0.45 V. In this kit they are 0.7 V (nfet) and 0.8 to
+  1.0 V (pfet) at these lengths and temperatures.
+- Fix: the pfet gates are AC-coupled and biased separately, so the stack only needs VDS of each
+  device. PBG comes from a replica of one pfet finger whose source stands on 15 kohm below VDD, so VP
+  sits about 0.27 V below VDD at every corner. The tail's reference copies the tail and the pfet as
+  a cascode at the same VSD, so the tail ratio holds at 0.3 V. A fixed PBG could not cover both
+  ss_cold (needs PBG under 0.30 V) and ff at 85 C and 1.62 V (needs it over 0.30 V).
+- The pfets are at L = 0.15 um for the lowest threshold. Their gm moves little with temperature
+  because the tail fixes the current.
+
+### Current and gm (R3)
+
+Run: `signoff sim signoff/drifold.toml gm_op --corner C [--at ...]`.
+
+| Corner | Tail (mA) | gm a side (mS) | Tail VSD (V) | pfet VSD (V) | X (V) |
+|---|---|---|---|---|---|
+| tt | 1.554 | 12.00 | 0.266 | 0.626 | 0.908 |
+| ss_cold | 1.474 | 12.79 | 0.237 | 0.427 | 0.956 |
+| ss_hot | 1.516 | 10.52 | 0.218 | 0.470 | 0.933 |
+| ff_cold | 1.562 | 14.23 | 0.251 | 0.868 | 0.861 |
+| ss_cold at 85 C (ss, 85 C, res high) | 1.541 | 10.54 | 0.285 | 0.400 | 0.935 |
+| ss_hot at -40 C (ss, -40 C, res low) | 1.439 | 12.70 | 0.178 | 0.489 | 0.953 |
+| ff_cold at 85 C and 1.62 V | 1.523 | 10.79 | 0.244 | 0.528 | 0.848 |
+| ff_cold at 85 C (1.98 V) | 1.621 | 11.16 | 0.300 | 0.823 | 0.857 |
+
+The current stays within 1.44 to 1.62 mA and gm within 10.5 to 14.2 mS a side, against the 4:1
+loss of a plain self-biased inverter.
+
+### Common-mode loop (R4)
+
+The self-bias loop was opened at the gate end of the 20 kohm resistors by Tian's method, in phase on
+both sides, on a copy of the gm netlist with the break, run by hand outside the project with the
+trim decoder and DAC replaced by ideal stand-ins. The loop gain is 17 to 21 dB at 1 MHz and crosses
+unity at 11.7 MHz (tt), 11.6 MHz (ss_cold), 16.1 MHz (ss_hot) and 11.8 MHz (ff_cold), with a phase
+of -102, -108, -108 and -92 degrees there, so the phase margin is 72 to 88 degrees. The stability
+bench agrees: its late ringing is 1e-4 of the early kick or less.
+
+## Quad and sinks
+
+### VLOCM and headroom (R5)
+
+Run: `signoff sim signoff/drifold.toml headroom --corner C`. VLOCM and SP are from .op with the LO
+sources at zero. The least sink VDS is the minimum of SP and SN over the last 5 ns of a 20 ns
+transient with the LO on. The switch margin is VDS - VDsat of XM1 at an LGP peak.
+
+| Corner | VLOCM (V) | SP in .op (V) | Least sink VDS (V) | Switch margin (V) |
+|---|---|---|---|---|
+| tt | 1.158 | 0.375 | 0.467 | 0.419 |
+| ss_cold | 1.221 | 0.351 | 0.436 | 0.169 |
+| ss_hot | 1.105 | 0.315 | 0.409 | 0.362 |
+| ff_cold | 1.108 | 0.361 | 0.461 | 0.737 |
+
+VLOCM is 1.1 to 1.2 V, above the 0.9 to 1.0 V of the plan, because the replica sits at the switch
+threshold of this kit. SP stays at 0.31 to 0.38 V as intended, since the replica stands on the
+resistor that sets it. With the LO running, SP rides up to 0.41 V or more at the crossing.
+
+## Input match and held states (R6)
+
+Run: `signoff sim signoff/drifold.toml s11 --corner tt`. With 45 uA held through the LO bias
+resistors, V(LGP,LGN) reads +0.919 V and -0.919 V, and the off switch of each pair carries 7e-14 A
+while the on switch carries 0.557 mA.
+
+## Self-mixing from layout coupling
+
+Run: `signoff sim signoff/drifold.toml selfmix --corner tt --at temp=T`, the case deck
+`tests/cases/selfmix.sp`. An unbalanced 5 fF from LGP to GP moves the untrimmed offset from -1.225 to
+-5.918 mV at 27 C and from -1.285 to -6.226 mV at -40 C. The coupling adds 4.69 mV at 27 C and
+4.94 mV at -40 C, so 0.25 mV of it returns as drift after a trim at 27 C. The schematic has no such
+coupling, so the extracted core must run the binding rows.
+
+## Simulation time
+
+### Failure: conv_gain took 12 minutes with the decoder as transistors
+
+- Seen: 600 ns of conv_gain at tt with a 5 ps maximum step took 12 min 25 s. Without the decoder
+  and DAC the same run took 25 s, with the same number of time points.
+- Cause: the decoder (73 kit cells, 390 transistors) and the DAC (126 transistors) make the matrix
+  load 29 times longer per iteration, although both are static.
+- Fix: the maximum step is 20 ps (20 points an RF period). On the circuit without the decoder this
+  moved cg_db by -0.02 dB (15.074 against 15.096 dB). conv_gain now takes 2 min 56 s at tt
+  (`signoff sim signoff/drifold.toml conv_gain --corner tt`).
