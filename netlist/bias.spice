@@ -33,6 +33,10 @@ XRLP LGP VLOCM VSS sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm
 XRLN LGN VLOCM VSS sky130_fd_pr__res_high_po_0p35 l=9.3
 
 * DAC FEEDS
-XMPD1 NBD PBT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA
-XMPD2 NCD PBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA
+* Full reference fingers with the gm pfet replica as cascode, so each copy sees the tail's VSD.
+* Narrow single copies (1 um) ran 60 to 85 % high.
+XMPD1 VQD1 PBT VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the DAC unit reference
+XMCD1 NBD PBG VQD1 VQD1 sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMPD2 VQD2 PBT VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the DAC cascode reference
+XMCD2 NCD PBG VQD2 VQD2 sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 .ends

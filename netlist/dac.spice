@@ -4,8 +4,8 @@
 + TB26 TB27 TB28 TB29 TB30
 
 * BIAS REFERENCES
-XREFSINK NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 nf=4 ad=0.84 as=1.29 pd=7.12 ps=10.72 $ four unit-sink fingers, so the 4 uA feed gives 1 uA a unit
-XREFCASCODE NCD NCD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long and narrow, so NCD sits near 0.3 V above the cascode VGS at 2 uA
+XREFSINK NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 nf=20 ad=4.2 as=4.65 pd=35.6 ps=39.2 $ twenty unit-sink fingers, so the 20 uA feed gives 1 uA a unit
+XREFCASCODE NCD NCD VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 nf=10 ad=2.1 as=2.55 pd=17.8 ps=21.4 $ ten long fingers at 2 uA each, so NCD sits near 0.3 V above the cascode VGS
 
 * UNIT CELLS
 * The on switch runs near weak inversion with 0.02 to 0.3 V across it, because body effect

@@ -75,6 +75,28 @@ VLOCM is 1.1 to 1.2 V, above the 0.9 to 1.0 V of the plan, because the replica s
 threshold of this kit. SP stays at 0.31 to 0.38 V as intended, since the replica stands on the
 resistor that sets it. With the LO running, SP rides up to 0.41 V or more at the crossing.
 
+## Trim DAC
+
+Each of the 31 units is a 1.5/6 nfet sink under a 1.5/0.5 cascode and a 1/0.15 steering pair. The
+references for NBD (twenty sink fingers) and NCD (ten 1.5/20 fingers) sit inside the DAC, so NBD sets
+1 uA a unit from a 20 uA feed. The on steering switch runs saturated in weak inversion at most
+corners, with 0.02 to 0.3 V across it, because body effect lifts its threshold with its source near
+the IF. The cascode keeps at least 0.39 V, so the unit current does not depend on it.
+
+### Failure: the DAC step read 2.34 mV instead of 1.6 mV
+
+- Seen: in the first trim sample at tt (`signoff sim signoff/drifold.toml trim --samples 2`) the
+  readings fell 2.34 mV a code (17.345 mV at code 8, 7.991 mV at code 12). RL in parallel with half
+  the 10 kohm load is 0.83 kohm, so 1 uA should give 1.66 mV.
+- Cause: the feeds into NBD and NCD were single pfets of 1 um and 0.5 um with the tail reference's
+  L, at about 1 V of VSD against 0.3 V in the reference. Narrow-width effect and channel-length
+  modulation made them carry 6.44 and 3.70 uA for 4 and 2 uA, and the unit 1.60 uA (an .op of the
+  whole circuit at tt, run by hand with ngspice).
+- Fix: each feed is now a full 5 um reference finger with the gm pfet replica as its cascode, the
+  same pair as the tail reference, so it sees the same VSD. The DAC references were scaled to take
+  20 uA. In the same .op, run at each corner, the feeds carry 19.6 uA (tt), 18.4 uA (ss_cold), 19.2 uA (ss_hot) and 19.9 uA
+  (ff_cold), and the unit 0.96, 0.87, 0.92 and 1.00 uA.
+
 ## Input match and held states (R6)
 
 Run: `signoff sim signoff/drifold.toml s11 --corner tt`. With 45 uA held through the LO bias
