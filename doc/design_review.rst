@@ -79,7 +79,7 @@ design notes.
      - p1db runs a reference and two bracketing levels, each trim sample is one ngspice session and
        the whole run is held under 180 CPU-minutes.
      - CPU time of each bench from the signoff logs
-     - open until the whole run is timed
+     - fixed; 38.9 CPU-minutes of benches, 10 minutes of wall time
    * - R9
      - if_mhz from a Fourier sum at 10 MHz is 10 by construction, so function_corners cannot fail.
      - row cannot fail

@@ -19,13 +19,13 @@ one current.
   across it, so no tail fits under 1.62 V. The pfet threshold also rises steeply with L in this
   kit: at 1.1 mA in 250 um the pfet needs 0.83 V at L = 0.15 um and 0.94 V at 0.18 um (tt), so the
   longer pfet of the plan makes it worse.
-- Cause: the plan assumed thresholds near 0.45 V. In this kit they are 0.7 V (nfet) and 0.8 to
-  1.0 V (pfet) at these lengths and temperatures.
+- Cause: at these lengths the kit's thresholds are near 0.7 V (nfet) and 0.8 to 1.0 V (pfet), so
+  the two gate drives of a self-biased inverter add up to more than the supply when slow and cold.
 - Fix: the pfet gates are AC-coupled and biased separately, so the stack only needs VDS of each
   device. PBG comes from a replica of one pfet finger whose source stands on 15 kohm below VDD, so VP
   sits about 0.27 V below VDD at every corner. The tail's reference copies the tail and the pfet as
-  a cascode at the same VSD, so the tail ratio holds at 0.3 V. A fixed PBG could not cover both
-  ss_cold (needs PBG under 0.30 V) and ff at 85 C and 1.62 V (needs it over 0.30 V).
+  a cascode at the same VSD, so the tail ratio holds at 0.3 V. By the same diode sweeps, a fixed PBG could
+  not cover both ss_cold (needs PBG under 0.30 V) and ff at 85 C and 1.62 V (needs it over 0.30 V).
 - The pfets are at L = 0.15 um for the lowest threshold. Their gm moves little with temperature
   because the tail fixes the current.
 
@@ -66,10 +66,10 @@ transient with the LO on. The switch margin is VDS - VDsat of XM1 at an LGP peak
 
 | Corner | VLOCM (V) | SP in .op (V) | Least sink VDS (V) | Switch margin (V) |
 |---|---|---|---|---|
-| tt | 1.158 | 0.375 | 0.467 | 0.419 |
-| ss_cold | 1.221 | 0.351 | 0.436 | 0.169 |
-| ss_hot | 1.105 | 0.315 | 0.409 | 0.362 |
-| ff_cold | 1.108 | 0.361 | 0.461 | 0.737 |
+| tt | 1.158 | 0.376 | 0.468 | 0.429 |
+| ss_cold | 1.221 | 0.351 | 0.436 | 0.180 |
+| ss_hot | 1.105 | 0.315 | 0.409 | 0.368 |
+| ff_cold | 1.108 | 0.362 | 0.462 | 0.748 |
 
 VLOCM is 1.1 to 1.2 V, above the 0.9 to 1.0 V of the plan, because the replica sits at the switch
 threshold of this kit. SP stays at 0.31 to 0.38 V as intended, since the replica stands on the
@@ -99,16 +99,35 @@ the IF. The cascode keeps at least 0.39 V, so the unit current does not depend o
 
 ## Input match and held states (R6)
 
-Run: `signoff sim signoff/drifold.toml s11 --corner tt`. With 45 uA held through the LO bias
-resistors, V(LGP,LGN) reads +0.919 V and -0.919 V, and the off switch of each pair carries 7e-14 A
-while the on switch carries 0.557 mA.
+Run: the s11 bench in `make check` on commit d459d22. With 45 uA held through each 10 kohm LO bias
+resistor, the .op of each state reads:
+
+| Corner | V(LGP,LGN) (V) | On switch (mA) | Off switch (A) |
+|---|---|---|---|
+| tt | +0.919 and -0.919 | 0.557 | 7e-14 |
+| ss_cold | +0.986 and -0.986 | 0.585 | 8e-18 |
+| ss_hot | +0.784 and -0.784 | 0.555 | 6e-11 |
+| ff_cold | +0.790 and -0.790 | 0.553 | 1e-14 |
+
+The held voltage follows the resistor corner, because the held current is fixed. Every off switch
+stays below 1 uA by four decades or more.
+
+## Trim
+
+Run: the trim bench in `make check` on commit d459d22, 20 samples at tt. Sample 1 read 1.947 mV at
+midscale, then -8.980, -3.553, -0.809 and 0.576 mV at codes 24, 20, 18 and 17, so the step is
+1.37 mV a code with the LO on. Code 17 was held at 0.711 mV (-40 C) and 0.477 mV (85 C), and read
+0.575518 mV again at 27 C after the two temperature steps, the same as its first reading to the
+printed 1 nV, so the mismatch sample is kept through the resets. Over the 20 samples the untrimmed
+offset is at most 4.63 mV and the trimmed one at most 0.81 mV.
 
 ## Self-mixing from layout coupling
 
 Run: `signoff sim signoff/drifold.toml selfmix --corner tt --at temp=T`, the case deck
-`tests/cases/selfmix.sp`. An unbalanced 5 fF from LGP to GP moves the untrimmed offset from -1.225 to
--5.918 mV at 27 C and from -1.285 to -6.226 mV at -40 C. The coupling adds 4.69 mV at 27 C and
-4.94 mV at -40 C, so 0.25 mV of it returns as drift after a trim at 27 C. The schematic has no such
+`tests/cases/selfmix.sp`. An unbalanced 5 fF from LGP to GP moves the untrimmed offset from -0.742 to
+-5.440 mV at 27 C, from -0.705 to -5.653 mV at -40 C and from -0.775 to -5.331 mV at 85 C. The
+coupling adds 4.70 mV at 27 C, 4.95 mV at -40 C and 4.56 mV at 85 C, so 0.25 mV of it returns as drift after a
+trim at 27 C. The schematic has no such
 coupling, so the extracted core must run the binding rows.
 
 ## Simulation time
@@ -122,3 +141,21 @@ coupling, so the extracted core must run the binding rows.
 - Fix: the maximum step is 20 ps (20 points an RF period). On the circuit without the decoder this
   moved cg_db by -0.02 dB (15.074 against 15.096 dB). conv_gain now takes 2 min 56 s at tt
   (`signoff sim signoff/drifold.toml conv_gain --corner tt`).
+
+### CPU time (R8)
+
+From the log files of each run in `make check` on commit d459d22, as the time from a run's command
+file to its last log line. Every run is one ngspice thread on its own core, so the time is close to
+its CPU time. The whole `.ci/run` took 10.1 minutes of wall time on 8 cores.
+
+| Bench | Runs | Each (min) | In all (min) |
+|---|---|---|---|
+| conv_gain | 4 corners | 3.0 to 3.2 | 12.4 |
+| trim | 20 samples | about 1.1 | 21.6 |
+| p1db | tt | 2.7 | 2.7 |
+| stability | 4 corners | 0.3 to 0.4 | 1.4 |
+| s11, nf, startup | 4 corners each | under 0.1 | 0.7 |
+| power | tt | 0.2 | 0.2 |
+
+The benches come to 38.9 CPU-minutes. The LO at 2.420 GHz case adds one more conv_gain run in the
+tests, and the s11 fault reruns s11 at four corners.
