@@ -269,8 +269,6 @@ proc ::bench::main {} {
                    $code [dict get $found $code] $again]
     }
 
-    # elapsed and analysis time of the whole session, for the log
-    run [list "rusage all"]
     stop 1
     return [list $untrimmed [measure::largest_magnitude $held] $code]
 }
