@@ -1,13 +1,23 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/drifold.toml
+CORE_CONFIG := signoff/drifold_core.toml
 TYPICAL := conv_gain power s11 nf p1db stability startup
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: build sim test check
+.PHONY: build layout sim test check
 
-build: build/trimdec.spice
+build: build/trimdec.spice build/drifold_core.gds
 
 build/trimdec.spice: rtl/trimdec.sv scripts/trimdec_spice.tcl
 	TMPDIR=/tmp yosys -q -c scripts/trimdec_spice.tcl
+
+# Magic writes its scratch files into its working folder, so it runs inside build/.
+layout: build/drifold_core.gds
+
+build/drifold_core.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/drifold_core.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
 
 # Whole circuit at tt, every bench but the trim search
 sim: build
@@ -17,5 +27,7 @@ test: build
 	tclsh tests/all.tcl
 
 check: build test
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

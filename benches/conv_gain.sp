@@ -2,6 +2,7 @@ Drifold conversion gain, RF 2.440 GHz at -40 dBm available, LO 2.430 GHz, midsca
 .include ../netlist/drifold_core.spice
 .include ../netlist/drifold.spice
 .include fixture.spice
+.options klu
 .save v(ifp) v(ifn)
 
 .control

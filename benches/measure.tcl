@@ -152,10 +152,13 @@ proc ::measure::integral {times values} {
     return $sum
 }
 
-# One Fourier bin over the last whole period of the frequency.
-proc ::measure::tone_amplitude {times values frequency} {
-    set period [expr {1.0 / $frequency}]
-    lassign [last_span $times $values $period] spanTimes spanValues
+# One Fourier bin over the last span, by default one whole period of the
+# frequency. A span of whole periods of two tones keeps them apart.
+proc ::measure::tone_amplitude {times values frequency {span ""}} {
+    if {$span eq ""} {
+        set span [expr {1.0 / $frequency}]
+    }
+    lassign [last_span $times $values $span] spanTimes spanValues
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
     set cosines {}
     set sines {}
@@ -163,8 +166,8 @@ proc ::measure::tone_amplitude {times values frequency} {
         lappend cosines [expr {$value * cos($omega * $time)}]
         lappend sines [expr {$value * sin($omega * $time)}]
     }
-    set inPhase [expr {2.0 / $period * [integral $spanTimes $cosines]}]
-    set quadrature [expr {2.0 / $period * [integral $spanTimes $sines]}]
+    set inPhase [expr {2.0 / $span * [integral $spanTimes $cosines]}]
+    set quadrature [expr {2.0 / $span * [integral $spanTimes $sines]}]
     return [expr {hypot($inPhase, $quadrature)}]
 }
 

@@ -2,6 +2,7 @@ Drifold input 1 dB compression, a -40 dBm reference and two levels that bracket 
 .include ../netlist/drifold_core.spice
 .include ../netlist/drifold.spice
 .include fixture.spice
+.options klu
 .save v(ifp) v(ifn)
 
 * The post script interpolates compression between the two upper levels.

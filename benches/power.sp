@@ -2,6 +2,7 @@ Drifold supply power with the LO on and no RF, reference current included
 .include ../netlist/drifold_core.spice
 .include ../netlist/drifold.spice
 .include fixture.spice
+.options klu
 .param rf_scale=0
 .save i(vdd)
 

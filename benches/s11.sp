@@ -16,11 +16,7 @@ foreach state 45u -45u
   reset
   op
   let vlg = v(xdut.lgp) - v(xdut.lgn)
-  let i_m1 = @m.xdut.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
-  let i_m2 = @m.xdut.xcore.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-  let i_m3 = @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id]
-  let i_m4 = @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
-  print vlg i_m1 i_m2 i_m3 i_m4
+  print vlg
   ac lin 101 2.39g 2.49g
   let gamma = 2*(v(rfp) - v(rfn)) - 1
   let gamma_db = db(gamma)

@@ -2,6 +2,7 @@ Drifold transconductor stability, 0.1 ns current kicks at the gates in phase and
 .include ../netlist/drifold_core.spice
 .include ../netlist/drifold.spice
 .include fixture.spice
+.options klu
 .param rf_scale=0 lo_scale=0
 
 * KICKS

@@ -2,6 +2,7 @@ Drifold start-up, supply and reference ramped from zero in 1 us, against the ope
 .include ../netlist/drifold_core.spice
 .include ../netlist/drifold.spice
 .include fixture.spice
+.options klu
 .param rf_scale=0 lo_scale=0 startup=1
 .save i(vdd)
 

@@ -33,8 +33,15 @@ proc ::bench::setting {name} {
 
 proc ::bench::write_deck {folder} {
     set lines [list "* Drifold trim search, one mismatch sample"]
-    set sources [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] \
-                     netlist/drifold_core.spice netlist/drifold.spice benches/fixture.spice]
+    set netlist [setting SIGNOFF_NETLIST]
+    set sources [list [setting SIGNOFF_HEADER] $netlist]
+    if {[defines $netlist drifold_core]} {
+        set core "drifold_core as listed, from $netlist"
+    } else {
+        lappend sources netlist/drifold_core.spice
+        set core "drifold_core from netlist/drifold_core.spice over the listed blocks"
+    }
+    lappend sources netlist/drifold.spice benches/fixture.spice
     foreach path $sources {
         set path [file normalize $path]
         if {![file isfile $path] || ![file readable $path]} {
@@ -42,13 +49,24 @@ proc ::bench::write_deck {folder} {
         }
         lappend lines ".include \"$path\""
     }
-    lappend lines ".save V(IFP) V(IFN)" ".end"
+    lappend lines ".options klu" ".save V(IFP) V(IFN)" ".end"
 
     set deck [file join $folder trim.spice]
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    return $deck
+    return [list $deck $core]
+}
+
+# Whether a netlist file holds the named subcircuit itself.
+proc ::bench::defines {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "trim bench: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]
 }
 
 # NGSPICE SESSION
@@ -242,8 +260,10 @@ proc ::bench::main {} {
 
     set folder [file normalize [setting SIGNOFF_DIR]]
     file mkdir $folder
-    set deck [write_deck $folder]
+    lassign [write_deck $folder] deck core
     start $folder $deck
+    puts $log "core: $core"
+    puts "trim bench: $core"
     foreach name {SIGNOFF_CORNER SIGNOFF_SEED SIGNOFF_TEMP SIGNOFF_VDD} {
         puts $log "$name = [expr {[info exists ::env($name)] ? $::env($name) : {}}]"
     }

@@ -109,12 +109,59 @@ design notes.
      - binding rows judged on the wrong netlist
      - Once the core is drawn, conv_gain, s11, trim over all 20 samples and power run on its
        extracted netlist against the locked limits, with their CPU time budgeted.
-     - selfmix design run; the extracted rows when the core is drawn
-     - core not drawn
+     - selfmix design run; conv_gain, s11, trim, power, nf, p1db, stability and startup on the
+       extracted core in signoff/drifold.toml
+     - fixed, every row runs on the extracted core
    * - C2
      - Model parameters taken from schematic blocks cannot follow the extracted core within 0.5 dB.
      - blocks model_gain after layout
      - XP, XN, SP and SN are labelled in the layout, and Gdel, Zconv, c3 and the offsets come from
        the extracted core. The model is compared with the whole circuit holding that core.
      - model bench at the four corners after layout
-     - model not built
+     - XP, XN, SP, SN and VP labelled in the layout; model not built
+   * - D1
+     - On the flat extracted core, Zconv taken from a current injected at SP and SN sees the
+       transconductor behind cc, so part of that current flows back into XP. Gdel already holds
+       that split, so the model would count it twice and read about 1.6 dB low.
+     - blocks model_gain
+     - Gdel is the short-circuit current of gm and cc with SP and SN held at RF ground, and Zconv
+       is V_IF over a current injected at SP and SN with gm and cc attached, a Norton source and
+       its load.
+     - a design run at tt on the core (V_IF over the cc current against Gdel x Zconv, within
+       0.2 dB) and model_gain at the four corners
+     - model not built; the rule stands in the model row of signoff/pending
+   * - D2
+     - Once drifold_core is an extracted flat leaf, device probes such as @m...xm1 are voided and
+       the trim deck would define drifold_core twice and name cells that are no longer listed.
+     - blocks s11 and offset_trimmed on the extracted core
+     - Benches in CI probe labelled nets only, and the device readings moved to held_state, run
+       with --schematic. The trim deck includes the hierarchy only where $SIGNOFF_NETLIST lacks
+       drifold_core, its cell list follows [library], and its log names the core that ran.
+     - s11 and two trim samples with drifold_core listed as a leaf, before the layout and again on
+       the extracted core; trim tests of the core check
+     - fixed
+   * - D3
+     - The trim range check looked at the chosen code, not the residual, so a dead DAC or a reversed
+       one was written out without an error.
+     - production escape against offset_trimmed
+     - The procedure fails unless the chosen reading lies within one measured step of zero and the
+       step to its neighbour is positive and between 0.4 and 5 mV.
+     - trim tests with a constant reading, a rising slope and an oversized step, each failing with a
+       range error, and every earlier case
+     - fixed
+   * - M1
+     - The common-mode loop figures came from a copy of the gm netlist run outside the project.
+     - stability evidence not reproducible
+     - cm_loop, a design bench on the gm block as it stands, breaks the loop at the FBP and FBN
+       ports by Tian's method with the real match, cc, quad, sink, load, DAC, bias and decoder.
+     - cm_loop at the four corners and the crossings; the stability row
+     - fixed, phase margin 68 to 88 degrees
+   * - M2
+     - The nfet copies from the IREF diode into PBG and PBT were simple mirrors, so their current
+       followed VDD through channel-length modulation.
+     - specification compliance of the bias
+     - A wide-swing cascoded mirror: IREF stands on 15 kohm above the reference gate to bias the
+       cascodes, and the reference is cascoded like its copies. The sinks became 25 fingers of the
+       reference's 2 um finger.
+     - gm_op at tt, 1.62 and 1.98 V, before and after, and at the corners and crossings
+     - fixed

@@ -8,9 +8,66 @@ proc ::layout::box_at {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
 }
 
+# Coordinates are rounded to the 5 nm grid.
 proc ::layout::rect {layer x1 y1 x2 y2} {
-    box_at $x1 $y1 $x2 $y2
+    box_at [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
     paint $layer
+}
+
+proc ::layout::on_grid {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+# One cut array (mcon, via1, via2 or via3) with the metal margins of the kit's via procedures. Those
+# procedures cannot be called here because they read the box in internal units, while
+# ::layout::start sets microns.
+proc ::layout::via {cut x1 y1 x2 y2} {
+    set margins [dict get {
+        mcon {m1 0.03 0.06}
+        via1 {m1 0.05 0 m2 0 0.05}
+        via2 {m2 0 0.05 m3 0.05 0.025}
+        via3 {m3 0.1 0.1 m4 0.1 0.1}
+    } $cut]
+    rect $cut $x1 $y1 $x2 $y2
+    foreach {layer east north} $margins {
+        if {$cut eq "mcon" && $x2 - $x1 > $y2 - $y1} {
+            lassign [list $east $north] north east
+        }
+        rect $layer [expr {$x1 - $east}] [expr {$y1 - $north}] [expr {$x2 + $east}] [expr {$y2 + $north}]
+    }
+}
+
+# Cuts from metal1 up to metal3 on one area, at least 0.28 um on a side.
+proc ::layout::stack {x1 y1 x2 y2} {
+    via via1 $x1 $y1 $x2 $y2
+    via via2 $x1 $y1 $x2 $y2
+}
+
+# A p-tap ring tied up to metal1, with (x1, y1, x2, y2) its outer edge.
+proc ::layout::ring {x1 y1 x2 y2} {
+    set band 0.5
+    foreach {a b c d} [list \
+            $x1 $y1 $x2 [expr {$y1 + $band}] \
+            $x1 [expr {$y2 - $band}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $band}] $y2 \
+            [expr {$x2 - $band}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        foreach {layers inset} {{li m1} 0.085 {mcon psc} 0.165} {
+            foreach layer $layers {
+                rect $layer [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+            }
+        }
+    }
+}
+
+# Via1 on every other source or drain strip of a generated MOSFET whose bounding box starts at
+# (x, y). Each via widens its 0.23 um strip to 0.36 um, which is legal only because the strips
+# on either side stay narrow there.
+proc ::layout::strips {x y pitch count first y1 y2} {
+    for {set strip $first} {$strip < $count} {incr strip 2} {
+        set center [expr {$x + 0.145 + $strip * $pitch}]
+        via via1 [expr {$center - 0.13}] [expr {$y + $y1}] [expr {$center + 0.13}] [expr {$y + $y2}]
+    }
 }
 
 # A port label on metal, drawn with its own paint so that it never lands on empty space.

@@ -1,11 +1,17 @@
 .subckt bias VDD VSS IREF LOP LON LGP LGN PBT PBG NBS NBD NCD
 
 * REFERENCE
-XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA reference diode; sinks are 25 of it
-XRNB IREF NBS VSS sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm and the MIM keep RF and bench noise off the sink gates
+* Wide-swing cascoded mirror. IREF stands on RCN above the diode's gate, so the cascode gates
+* sit 0.3 V above it and each copy's drain below its cascode is held at the reference's 0.25 V.
+XMC0 NMIR IREF NR0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the copies' cascodes, so NR0 matches their drains
+XMN0 NR0 NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA reference diode; sinks are 25 of it
+XRCN IREF NMIR VSS sky130_fd_pr__res_high_po_0p35 l=14 $ 15 kohm, 0.3 V of cascode bias
+XRNB NMIR NBS VSS sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm and the MIM keep RF and bench noise off the sink gates
 XCNB NBS VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XMN1 PBG IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pfet-gate replica
-XMN2 PBT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the tail reference
+XMN1 NC1 NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the pfet-gate replica
+XMC1 PBG IREF NC1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 NC2 NMIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA to the tail reference
+XMC2 PBT IREF NC2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PFET GATE REPLICA
 * The gm pfets have AC-coupled gates, biased here so that their sources (VP) sit 0.3 V below VDD.

@@ -1,4 +1,10 @@
 .subckt cc XP XN SP SN
-XCCP XP SP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 33 ohm at 2.44 GHz; bottom plate on the quieter quad side
-XCCN XN SN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCCP1 XP SP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ one of four, 2 pF in all, 33 ohm at 2.44 GHz; bottom plate on the quieter quad side
+XCCP2 XP SP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCP3 XP SP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCP4 XP SP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCN1 XN SN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCN2 XN SN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCN3 XN SN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCN4 XN SN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends

@@ -2,7 +2,10 @@
 
 * TAIL
 XMT VP PBT VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=80 ad=56 as=57.5 pd=422.4 ps=433 $ 80 fingers of the bias reference, 1.6 mA at 0.3 V across
-XCVP VP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ VP common mode; differential signal sees VP as ground
+XCVP1 VP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ one of four; VP common mode; differential signal sees VP as ground
+XCVP2 VP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVP3 VP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVP4 VP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * P SIDE
 XMNP XP GP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72 $ gmn 5.8 mS at 0.8 mA

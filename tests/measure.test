@@ -99,6 +99,19 @@ test measure-shorter-than-period {an amplitude needs a whole period of data} -bo
     measure::tone_amplitude $times $values 10e6
 } -returnCodes error -errorCode {MEASURE SHORT} -match glob -result {*less than*}
 
+test measure-tone-over-span {a span of whole IF periods keeps the RF tone apart from the LO} -body {
+    set times {}
+    set values {}
+    set twoPi [expr {2.0 * acos(-1.0)}]
+    for {set index 0} {$index <= 40000} {incr index} {
+        set time [expr {$index * 5e-12}]
+        lappend times $time
+        lappend values [expr {5e-3 * cos($twoPi * 2.44e9 * $time + 0.7) + 2e-3 * sin($twoPi * 2.43e9 * $time)}]
+    }
+    list [format %.4f [expr {[measure::tone_amplitude $times $values 2.44e9 100e-9] * 1e3}]] \
+        [format %.4f [expr {[measure::tone_amplitude $times $values 2.43e9 100e-9] * 1e3}]]
+} -result {5.0000 2.0000}
+
 # GAIN
 
 test measure-source-amplitude {-40 dBm available from 100 ohm is 4.472 mV at the input} -body {

@@ -131,6 +131,44 @@ test trim-range-edge {an offset within one step of either end still trims} -body
     list [search_code 31.5] [search_code -31.5]
 } -result {31 0}
 
+# A dead DAC reads the same at every code, and a reversed one rises with the code.
+proc dead {offset code} {
+    return [format %.6f $offset]
+}
+
+proc reversed {offset code} {
+    return [format %.6f [expr {$offset + ($code - 15.5) * 1.37}]]
+}
+
+test trim-dead-dac {a constant reading fails with a range error} -body {
+    set codes {}
+    foreach offset {5.0 -5.0 0.2} {
+        lappend codes [error_code {trim::search [list dead $offset]}]
+    }
+    lsort -unique $codes
+} -result {{TRIM RANGE}}
+
+test trim-dead-dac-message {the dead DAC's step of zero is named} -body {
+    trim::search [list dead 5.0]
+} -returnCodes error -match glob -result {*DAC step*is 0.000 mV*}
+
+test trim-reversed-dac {a rising slope fails with a range error} -body {
+    set codes {}
+    foreach offset {2.0 -2.0 0.3 21.0} {
+        lappend codes [error_code {trim::search [list reversed $offset]}]
+    }
+    lsort -unique $codes
+} -result {{TRIM RANGE}}
+
+test trim-reversed-dac-message {the reversed DAC's negative step is named} -body {
+    trim::search [list reversed 2.0]
+} -returnCodes error -match glob -result {*DAC step*is -1.370 mV*}
+
+test trim-oversized-step {a step far above the unit fails with a range error} -body {
+    proc wide {code} {format %.6f [expr {-($code - 15.5) * 6.0}]}
+    trim::search wide
+} -returnCodes error -errorCode {TRIM RANGE} -match glob -result {*is 6.000 mV*}
+
 test trim-reader-error {an error from the reader stops the search} -body {
     trim::search [list error "reader failed"]
 } -returnCodes error -result {reader failed}
@@ -181,5 +219,22 @@ test bench-error-lines {ngspice error lines are caught and a gmin warning is not
         "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
     } {bench::is_error $line}
 } -result {1 1 1 1 1 1 0 0}
+
+# CORE SOURCE
+
+proc netlist_file {text} {
+    set path [tcltest::makeFile $text netlist_[incr ::netlistCount].spice]
+    return $path
+}
+
+test bench-core-listed {a netlist that defines drifold_core is used alone} -body {
+    list [bench::defines [netlist_file "* cells\n.subckt match A B\n.ends\n.SUBCKT drifold_core VDD VSS\n.ends\n"] drifold_core] \
+        [bench::defines [netlist_file ".subckt gm VDD VSS\nXCORE a b drifold_core\n.ends\n"] drifold_core] \
+        [bench::defines [netlist_file ".subckt drifold_core_spare VDD\n.ends\n"] drifold_core]
+} -result {1 0 0}
+
+test bench-core-missing-netlist {a netlist that cannot be read fails} -body {
+    bench::defines /nonexistent/cells.spice drifold_core
+} -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

@@ -3,6 +3,8 @@ package require Tcl 8.6
 namespace eval ::trim {
     variable lowest 0
     variable highest 31
+    variable stepLow 0.4    ;# mV, a third of the unit step with the LO on
+    variable stepHigh 5.0   ;# mV
 }
 
 # READINGS
@@ -56,16 +58,44 @@ proc ::trim::search {reader} {
         }
     }
 
-    # range check at the ends
-    if {$best == $lowest || $best == $highest} {
-        set neighbour [expr {$best == $lowest ? $lowest + 1 : $highest - 1}]
-        set value [dict get $readings $best]
-        set step [expr {abs($value - [dict get $readings $neighbour])}]
-        if {abs($value) > $step} {
-            return -code error -errorcode {TRIM RANGE} \
-                [format "trim: offset beyond the range, %.3f mV left at code %d with a step of %.3f mV" $value $best $step]
+    # A dead or reversed DAC, or an offset beyond the range, must not be written out.
+    check_step $readings $best
+    return [dict create code $best readings $readings]
+}
+
+# RANGE CHECK
+
+# The step is taken to the read neighbour whose reading is larger in magnitude,
+# which on a working DAC is the one away from the null. A higher code must
+# lower the reading by a step in the expected range, and the chosen reading
+# must lie within that step of zero.
+proc ::trim::check_step {readings best} {
+    variable stepLow
+    variable stepHigh
+    set neighbour ""
+    foreach candidate [list [expr {$best - 1}] [expr {$best + 1}]] {
+        if {![dict exists $readings $candidate]} continue
+        if {$neighbour eq ""
+            || abs([dict get $readings $candidate]) > abs([dict get $readings $neighbour])} {
+            set neighbour $candidate
         }
     }
+    if {$neighbour eq ""} {
+        return -code error -errorcode {TRIM RANGE} "trim: no neighbour of code $best was read"
+    }
 
-    return [dict create code $best readings $readings]
+    set lower [expr {min($best, $neighbour)}]
+    set higher [expr {max($best, $neighbour)}]
+    set step [expr {[dict get $readings $lower] - [dict get $readings $higher]}]
+    if {$step < $stepLow || $step > $stepHigh} {
+        return -code error -errorcode {TRIM RANGE} \
+            [format "trim: the DAC step from code %d to %d is %.3f mV, outside %.1f to %.1f mV" \
+                 $lower $higher $step $stepLow $stepHigh]
+    }
+
+    set value [dict get $readings $best]
+    if {abs($value) > $step} {
+        return -code error -errorcode {TRIM RANGE} \
+            [format "trim: offset beyond the range, %.3f mV left at code %d with a step of %.3f mV" $value $best $step]
+    }
 }

@@ -2,6 +2,7 @@ Drifold conversion gain deck with the LO mis-set to 2.420 GHz, so the IF lands a
 .include ../../netlist/drifold_core.spice
 .include ../../netlist/drifold.spice
 .include ../../benches/fixture.spice
+.options klu
 .param f_lo=2.42g
 .save v(ifp) v(ifn)
 

@@ -6,7 +6,9 @@ hard macro. It takes RF from 2.400 to 2.4835 GHz from a 100 ohm differential sou
 differential. Each side's transconductor is an nfet under a pfet on one current (current reuse), so
 its gm is gmn + gmp, and it is AC-coupled into the sources of an nfet switching quad that has its own
 current sinks (folded switching). A 5-bit thermometer DAC on the IF nodes trims the offset in
-production.
+production. The core (transconductor, coupling capacitors, quad, sinks, IF load and DAC) is drawn in
+Magic and every row is judged on its extracted netlist; the input match, the bias and the trim
+decoder stay schematic.
 
 ```
                                   VDD
@@ -54,31 +56,51 @@ flow rows for their scripts. They stand in `signoff/pending` with every other op
 | IREF | input | 20 uA into the pin from a source at VDD |
 | TRIM4..TRIM0 | input | static trim code at CMOS levels, 16 is midscale; a higher code lowers V(IFP,IFN) |
 
+## Bias
+
+The bias is a wide-swing cascoded nfet mirror from IREF. The reference and its copies into PBG and
+PBT are cascoded, with the cascode gates 0.3 V above the reference gate. The current sinks of the
+quad and the DAC's own references stay simple, because SP and SN sit near 0.35 V. The pfet side
+(tail reference and DAC feeds) is cascoded by a replica of the gm pfet.
+
+## Layout
+
+![drifold_core](doc/drifold_core.png)
+
+`make layout` runs `layout/drifold_core.tcl` in Magic and writes `build/drifold_core.gds`. The core
+measures about 182 um by 148 um (`drifold_core.area_um2` = 26,840 in the LVS report). The quad is a 2 x 2
+common-centroid cross with dummies, the load is interleaved ABBA with end dummies, the DAC units form
+an array with a dummy ring, and the two gm stacks mirror about the centre line. The picture is made
+by `scripts/layout_png.py` with KLayout's Python module (`$PYTHON_EXE scripts/layout_png.py`).
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
 
-- `make sim` builds the decoder netlist and runs the whole circuit at typical (conv_gain, power,
-  s11, nf, p1db, stability, startup) and prints each bench's figures.
+- `make sim` builds the decoder netlist and the layout and runs the whole circuit at typical
+  (conv_gain, power, s11, nf, p1db, stability, startup) on the extracted core, and prints each
+  bench's figures.
 - `make check` builds everything from source, runs the tests in `tests/`, runs `signoff run` on
-  `signoff/drifold.toml` and prints `signoff/pending`. `.ci/run` installs what it needs and calls
-  it.
+  `signoff/drifold_core.toml` (the drawn core: DRC, LVS, extraction, its own row and its layout
+  fault) and on `signoff/drifold.toml` (every locked row), and prints `signoff/pending`. `.ci/run`
+  installs what it needs and calls it.
 
-The tools are the ones of the machine: ngspice with the SKY130 models under `$PDK_ROOT`, yosys with
-`read_slang`, tclsh 8.6 with tcllib, GNU make and patch, and `signoff`, the project's sign-off
-command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that
-everything that failed is on the pending list, and the macro is not signed off while a row stands
-there.
+The tools are the ones of the machine: ngspice with the SKY130 models under `$PDK_ROOT`, Magic,
+netgen and KLayout, yosys with `read_slang`, tclsh 8.6 with tcllib, GNU make and patch, and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a
+sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and the macro is
+not signed off while a row stands there.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `netlist/` | one block a file, and the hierarchy files `drifold_core.spice` and `drifold.spice` |
+| `layout/` | `drifold_core.tcl`, the Magic script that draws the core, and one file a block |
 | `rtl/` | `trimdec.sv`, the trim decoder |
-| `scripts/` | `trimdec_spice.tcl`, which synthesises the decoder with yosys and writes `build/trimdec.spice` |
-| `benches/` | one ngspice deck a bench, the shared fixture, the IF measurements and the trim bench driver |
+| `scripts/` | `trimdec_spice.tcl`, which synthesises the decoder with yosys and writes `build/trimdec.spice`, and `layout_png.py` |
+| `benches/` | one ngspice deck a bench, the shared fixture, the IF measurements, the trim bench driver and `crossings.toml` for design runs at the crossings |
 | `trim/` | `trim.tcl`, the production trim procedure |
 | `tests/` | tcltest files, case decks in `cases/` and planted faults in `faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |

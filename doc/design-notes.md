@@ -1,9 +1,11 @@
 # Drifold design notes
 
 These notes keep the numbers of the design runs and every design failure met, with its cause and
-fix. Each figure names the run that made it. `signoff sim` runs are on the schematic with the
-estimated wire loads, at the named corner of `signoff/drifold.toml`; `--at` moves the temperature or
-supply of that corner to reach a crossing.
+fix. Each figure names the run that made it. Runs with `--schematic` simulate the blocks of
+`netlist/`, and every other run of `signoff/drifold.toml` simulates the extracted core. The crossings
+of the specification's ranges are five more corners in `benches/crossings.toml`, a design
+configuration that includes `signoff/drifold.toml` and is not a sign-off. `--at` moves the
+temperature or supply of a corner.
 
 ## Transconductor
 
@@ -31,49 +33,107 @@ one current.
 
 ### Current and gm (R3)
 
-Run: `signoff sim signoff/drifold.toml gm_op --corner C [--at ...]`.
+Run: `signoff sim benches/crossings.toml gm_op --corner C --schematic`, with the cascoded bias below.
 
-| Corner | Tail (mA) | gm a side (mS) | Tail VSD (V) | pfet VSD (V) | X (V) |
-|---|---|---|---|---|---|
-| tt | 1.554 | 12.00 | 0.266 | 0.626 | 0.908 |
-| ss_cold | 1.474 | 12.79 | 0.237 | 0.427 | 0.956 |
-| ss_hot | 1.516 | 10.52 | 0.218 | 0.470 | 0.933 |
-| ff_cold | 1.562 | 14.23 | 0.251 | 0.868 | 0.861 |
-| ss_cold at 85 C (ss, 85 C, res high) | 1.541 | 10.54 | 0.285 | 0.400 | 0.935 |
-| ss_hot at -40 C (ss, -40 C, res low) | 1.439 | 12.70 | 0.178 | 0.489 | 0.953 |
-| ff_cold at 85 C and 1.62 V | 1.523 | 10.79 | 0.244 | 0.528 | 0.848 |
-| ff_cold at 85 C (1.98 V) | 1.621 | 11.16 | 0.300 | 0.823 | 0.857 |
+| Corner | Tail (mA) | gm a side (mS) | Tail VSD (V) | pfet VSD (V) | X (V) | Sink (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.579 | 12.09 | 0.271 | 0.619 | 0.910 | 0.522 |
+| ss_cold | 1.558 | 13.10 | 0.246 | 0.411 | 0.963 | 0.530 |
+| ss_hot | 1.555 | 10.64 | 0.223 | 0.461 | 0.936 | 0.545 |
+| ff_cold | 1.574 | 14.28 | 0.251 | 0.867 | 0.862 | 0.510 |
+| ss_cold_low (ss, -40 C, 1.62 V, passives low) | 1.530 | 13.05 | 0.188 | 0.471 | 0.960 | 0.538 |
+| ff_hot_low (ff, 85 C, 1.62 V, passives low) | 1.550 | 10.89 | 0.246 | 0.524 | 0.851 | 0.516 |
+| ff_hot_high (ff, 85 C, 1.62 V, passives high) | 1.566 | 10.92 | 0.321 | 0.447 | 0.852 | 0.503 |
+| ss_hot_high (ss, 85 C, 1.62 V, passives high) | 1.583 | 10.66 | 0.294 | 0.387 | 0.939 | 0.530 |
+| ff_cold_high (ff, -40 C, 1.98 V, passives high) | 1.578 | 14.30 | 0.324 | 0.793 | 0.862 | 0.503 |
 
-The current stays within 1.44 to 1.62 mA and gm within 10.5 to 14.2 mS a side, against the 4:1
-loss of a plain self-biased inverter.
+The tail stays within 1.53 to 1.58 mA and gm within 10.6 to 14.3 mS a side, against the 4:1 loss of
+a plain self-biased inverter.
 
-### Common-mode loop (R4)
+### Common-mode loop (R4, M1)
 
-The self-bias loop was opened at the gate end of the 20 kohm resistors by Tian's method, in phase on
-both sides, on a copy of the gm netlist with the break, run by hand outside the project with the
-trim decoder and DAC replaced by ideal stand-ins. The loop gain is 17 to 21 dB at 1 MHz and crosses
-unity at 11.7 MHz (tt), 11.6 MHz (ss_cold), 16.1 MHz (ss_hot) and 11.8 MHz (ff_cold), with a phase
-of -102, -108, -108 and -92 degrees there, so the phase margin is 72 to 88 degrees. The stability
-bench agrees: its late ringing is 1e-4 of the early kick or less.
+Run: `signoff sim benches/crossings.toml cm_loop --corner C`. The bench `benches/cm_loop.sp` takes the
+blocks of `netlist/` as they stand and breaks the self-bias loop at the FBP and FBN ports of gm,
+which the core ties to GP and GN. Series voltage probes and shunt current probes sit there, driven in
+phase on both sides, and the return ratio is formed by Tian's method from the two runs. The match,
+cc, quad, sinks, load, DAC, bias and decoder are the real ones, and the RF and LO sources are quiet
+50 ohm legs.
+
+| Corner | Loop gain at 1 MHz (dB) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|
+| tt | 19.1 | 11.8 | 76.5 |
+| ss_cold | 20.1 | 11.8 | 70.0 |
+| ss_hot | 21.3 | 16.4 | 70.1 |
+| ff_cold | 17.5 | 11.9 | 86.6 |
+| ss_cold_low | 21.5 | 17.7 | 71.7 |
+| ff_hot_low | 16.4 | 10.3 | 87.5 |
+| ff_hot_high | 14.4 | 6.6 | 87.8 |
+| ss_hot_high | 19.9 | 10.9 | 67.8 |
+| ff_cold_high | 15.3 | 7.5 | 87.8 |
+
+The phase margin is 68 degrees or more everywhere. The stability bench agrees: its late ringing is
+2e-4 of the early kick or less at every corner and crossing.
+
+## Bias
+
+The reference is a wide-swing cascoded mirror. IREF stands on 15 kohm above the gate of the 2/0.5
+reference nfet, so the cascode gates sit 0.3 V above it, and the reference is cascoded like its
+copies, so each copy's lower drain matches the reference's 0.21 to 0.31 V. The copies into PBG and
+PBT are cascoded. The sinks stay simple (SP sits near 0.35 V) and take the reference gate through the
+10 kohm and MIM filter. The pfet side was already cascoded by the gm pfet replica.
+
+Runs: before, `signoff sim signoff/drifold.toml gm_op --corner tt --at vdd=V` on commit 8aabacb, with
+gm_op printing the sink and copy currents; after, `signoff sim benches/crossings.toml gm_op --corner tt
+--at vdd=V --schematic`.
+
+| VDD (V) | Tail before (mA) | Tail after (mA) | Sink before (mA) | Sink after (mA) | PBT copy before (uA) | PBT copy after (uA) |
+|---|---|---|---|---|---|---|
+| 1.62 | 1.501 | 1.557 | 0.526 | 0.519 | 19.20 | 19.91 |
+| 1.98 | 1.596 | 1.595 | 0.533 | 0.524 | 20.02 | 20.00 |
+
+The tail now moves 2.4 % from 1.62 to 1.98 V (6.4 % before), and the PBT copy 0.5 % (4.2 % before).
+What is left in the tail comes from its own VSD, which grows from 0.25 to 0.29 V.
+
+At ss_cold PBG sits at 0.25 V, so its copy's cascode is pressed into triode and carries 19.1 uA
+(18.3 uA before, simple). That branch only sets the pfet replica's VSG, which moves a few mV for a
+5 % current error, so we keep its cascode rather than drop it. PBT sits at 0.35 V there, which leaves
+the cascode 0.08 V and the copy 19.75 uA.
+
+### Failure: the sinks ran 13 % high on the cascoded reference
+
+- Seen: with the first cascoded reference (12.5 kohm, reference drain at 0.22 V) the sinks read
+  0.595 to 0.628 mA over the corners in gm_op, for 0.5 mA.
+- Cause: the sinks were 5 um fingers (w=50, nf=10) against the reference's single 2 um finger, so
+  the kit's width binning gave them a lower threshold. The old diode at VDS = VGS had hidden this
+  behind channel-length modulation.
+- Fix: each sink is 25 fingers of the reference's 2/0.5 finger (w=50, nf=25), and the cascode bias
+  resistor is 15 kohm, so the reference drain sits at 0.25 V. The sinks read 0.503 to 0.545 mA over
+  the corners and crossings.
 
 ## Quad and sinks
 
 ### VLOCM and headroom (R5)
 
-Run: `signoff sim signoff/drifold.toml headroom --corner C`. VLOCM and SP are from .op with the LO
-sources at zero. The least sink VDS is the minimum of SP and SN over the last 5 ns of a 20 ns
-transient with the LO on. The switch margin is VDS - VDsat of XM1 at an LGP peak.
+Run: `signoff sim benches/crossings.toml headroom --corner C --schematic`. VLOCM and SP are from .op
+with the LO sources at zero. The least sink VDS is the minimum of SP and SN over the last 5 ns of a
+20 ns transient with the LO on. The switch margin is VDS - VDsat of XM1 at an LGP peak.
 
 | Corner | VLOCM (V) | SP in .op (V) | Least sink VDS (V) | Switch margin (V) |
 |---|---|---|---|---|
-| tt | 1.158 | 0.376 | 0.468 | 0.429 |
-| ss_cold | 1.221 | 0.351 | 0.436 | 0.180 |
-| ss_hot | 1.105 | 0.315 | 0.409 | 0.368 |
-| ff_cold | 1.108 | 0.362 | 0.462 | 0.748 |
+| tt | 1.164 | 0.382 | 0.452 | 0.426 |
+| ss_cold | 1.243 | 0.373 | 0.440 | 0.183 |
+| ss_hot | 1.113 | 0.319 | 0.387 | 0.337 |
+| ff_cold | 1.111 | 0.366 | 0.447 | 0.756 |
+| ss_cold_low | 1.154 | 0.303 | 0.371 | 0.419 |
+| ff_hot_low | 1.047 | 0.343 | 0.415 | 0.366 |
+| ff_hot_high | 1.145 | 0.418 | 0.489 | 0.133 |
+| ss_hot_high | 1.205 | 0.393 | 0.462 | 0.098 |
+| ff_cold_high | 1.213 | 0.451 | 0.531 | 0.520 |
 
-VLOCM is 1.1 to 1.2 V, above the 0.9 to 1.0 V of the plan, because the replica sits at the switch
-threshold of this kit. SP stays at 0.31 to 0.38 V as intended, since the replica stands on the
-resistor that sets it. With the LO running, SP rides up to 0.41 V or more at the crossing.
+VLOCM is 1.05 to 1.25 V, above the 0.9 to 1.0 V of the plan, because the replica sits at the switch
+threshold of this kit. SP stays at 0.30 to 0.45 V, since the replica stands on the resistor that sets
+it. The switch margin is least with the passives high at 85 C (0.10 V at ss_hot_high), where the
+load drops the most. The IF node does not limit there: conv_gain reads 15.9 dB at that crossing.
 
 ## Trim DAC
 
@@ -99,18 +159,40 @@ the IF. The cascode keeps at least 0.39 V, so the unit current does not depend o
 
 ## Input match and held states (R6)
 
-Run: the s11 bench in `make check` on commit d459d22. With 45 uA held through each 10 kohm LO bias
-resistor, the .op of each state reads:
+Run: `signoff sim benches/crossings.toml held_state --corner C --schematic`. With 45 uA held through
+each 10 kohm LO bias resistor, the .op of each state reads:
 
 | Corner | V(LGP,LGN) (V) | On switch (mA) | Off switch (A) |
 |---|---|---|---|
-| tt | +0.919 and -0.919 | 0.557 | 7e-14 |
-| ss_cold | +0.986 and -0.986 | 0.585 | 8e-18 |
-| ss_hot | +0.784 and -0.784 | 0.555 | 6e-11 |
-| ff_cold | +0.790 and -0.790 | 0.553 | 1e-14 |
+| tt | +0.919 and -0.919 | 0.548 | 6e-14 |
+| ss_cold | +0.986 and -0.986 | 0.558 | 6e-18 |
+| ss_hot | +0.784 and -0.784 | 0.577 | 6e-11 |
+| ff_cold | +0.790 and -0.790 | 0.534 | 1e-14 |
 
 The held voltage follows the resistor corner, because the held current is fixed. Every off switch
-stays below 1 uA by four decades or more.
+stays below 1 uA by four decades or more, also at the crossings (0.74 to 1.12 V held). The s11 and
+nf benches print V(LGP,LGN) only, since device currents cannot be probed on the extracted core.
+
+## Crossings
+
+Each block's shortest bench ran once at the five crossings, on the schematic, with
+`signoff sim benches/crossings.toml BENCH --corner C --schematic` (cm_loop without the flag, since it
+takes the block netlists itself). gm_op, cm_loop and headroom are in the tables above.
+
+| Crossing | S11 (dB) | Start-up error (%) | ring_ratio | Power (mW) | conv_gain (dB) |
+|---|---|---|---|---|---|
+| ss_cold_low (ss, -40 C, 1.62 V, passives low) | -17.5 | 1.5e-4 | 1.2e-4 | 4.59 | 14.28 |
+| ff_hot_low (ff, 85 C, 1.62 V, passives low) | -18.2 | 1.8e-4 | 1.6e-4 | 4.54 | 12.53 |
+| ff_hot_high (ff, 85 C, 1.62 V, passives high) | -23.1 | 1.1e-4 | 9.2e-5 | 4.52 | 15.33 |
+| ss_hot_high (ss, 85 C, 1.62 V, passives high) | -23.5 | 2e-14 | 4.7e-5 | 4.65 | 15.94 |
+| ff_cold_high (ff, -40 C, 1.98 V, passives high) | -25.2 | 1.1e-4 | 7.3e-5 | 5.56 | 17.73 |
+
+The DAC ran one trim at the crossing nearest its headroom limit, ss_hot_high, where the IF sits
+lowest (`signoff sim benches/crossings.toml trim --corner ss_hot_high --samples 2 --schematic`). The
+two samples read 6.48 and 1.03 mV at midscale and were trimmed to 0.38 and 0.68 mV at codes 12 and 15,
+held within 0.68 mV from -40 to 85 C. The step there is 1.72 mV a code.
+
+No block stopped working and no row was missed at a crossing, so no crossing is kept as a row.
 
 ## Trim
 
@@ -129,6 +211,56 @@ Run: `signoff sim signoff/drifold.toml selfmix --corner tt --at temp=T`, the cas
 coupling adds 4.70 mV at 27 C, 4.95 mV at -40 C and 4.56 mV at 85 C, so 0.25 mV of it returns as drift after a
 trim at 27 C. The schematic has no such
 coupling, so the extracted core must run the binding rows.
+
+## Layout
+
+The core is drawn by `layout/drifold_core.tcl` from the kit's device generators in Magic, one file a
+block, and placed and wired by coordinates (`make layout`, picture in `doc/drifold_core.png`, made by
+`scripts/layout_png.py`). gm sits at the bottom with cc directly on it, so XP and XN join where the
+two abut. The sink, quad and load stack in a 40 um column above cc, centred on the gm's mirror line,
+and the DAC stands to the right of the column, away from the LO lines. GP, GN, PBT and PBG leave at
+the lower edge, LGP, LGN and NBS at the left, the thermometer lines at the DAC's right edge. VDD comes
+round the left of the core on metal3 to keep clear of the cc plates, and VSS joins the gm rail, the
+column and the DAC's rail on a metal2 column right of cc.
+
+| Block | Size (um) | Matching drawn |
+|---|---|---|
+| gm | 154 x 36 | P side mirrored onto N about the centre line, the 80-finger tail between them; the gate MIMs over their own devices and the VP MIM over the tail |
+| cc | 154 x 21.5 | two rows of four 16 um MIM units, bottom plates (SP, SN) on the quad side |
+| sink | 40 x 10.96 | two rows of 25 reference fingers in one VSS ring |
+| quad | 40 x 19.61 | 2 x 2 cross (XM1 and XM4, XM2 and XM3 on the diagonals), nf 2 dummies at both row ends, LGP and LGN as a pair across |
+| load | 40 x 18.5 | dummy, XRPA, XRNB, XRNA, XRPB, dummy in one row (ABBA) |
+| dac | 75.69 x 86.4 | 4 x 8 unit array with a dummy row and column all round, NBD and NCD along the rows, references in five rows below |
+
+`signoff run signoff/drifold_core.toml` reports no DRC error in KLayout or Magic and an LVS match of
+159 devices and 75 ports; the dummies are dropped as shorted devices. `drifold_core.area_um2` is
+26,840. The gate of gm and the quad are far apart, and the extracted netlist holds no capacitance
+from LGP or LGN to GP or GN. The LO lines couple 1.83 and 1.84 fF (LGN) and 2.07 and 2.11 fF (LGP)
+to SP and SN, so their feedthrough stays balanced (`signoff extract signoff/drifold_core.toml
+drifold_core`).
+
+The core's own row, core_gain, is the gain from the gates to the IF with the match and bias as
+schematic: 12.16 dB extracted against 13.09 dB on the schematic at tt (`signoff sim
+signoff/drifold_core.toml core_gain --corner tt`, with and without `--schematic`).
+
+The core still lacks what the plan leaves out on purpose: the gm stacks have no dummies or common
+centroid, each nfet has its own VSS ring rather than one shared ring, and the DAC units are in plain
+row order, since the thermometer trim is monotonic whatever the mismatch.
+
+### Failures met while drawing
+
+- The kit's via procedures refused to draw once the scripts set `units microns`, because they read
+  the box in internal units. Cuts are painted by our own `::layout::via` with the kit's margins.
+- The generators take `w` as the finger width, so `w=40 nf=10` in a netlist is drawn as `w 4 nf 10`.
+  LVS catches the wrong reading as a tenfold width.
+- Via1 on the 0.25 um metal1 of resistor contacts and rings broke the via enclosure rule (via.5a).
+  Both metals are grown 0.06 um round each such cut.
+- Metal3 that is not a bottom plate must stay 1.34 um from any MIM top plate (capm.11), and via2
+  cannot sit under one, so every top-plate drop leaves the MIM outline.
+- An array of MIM units from one generator call leaves each unit's plates apart, and a metal4 strap
+  across the units would short the bottom plates' contacts, so the straps run beside the array.
+- cap_mim_m3_1 units are at most 30 um a side in this kit, so the 40 um VP MIM became four 20 um
+  units and each 32 um coupling MIM four 16 um units, with the same area.
 
 ## Simulation time
 
