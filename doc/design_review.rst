@@ -41,7 +41,7 @@ design notes.
      - blocks conv_gain
      - A pfet tail fixes the current, with a MIM at VP. See P1 for the gate bias this kit needs.
      - gm_op at the four corners and the crossings, conv_gain at every corner
-     - fixed, 10.5 to 14.2 mS a side
+     - fixed, 10.6 to 14.3 mS a side over corners and crossings
    * - R4
      - A differential kick cannot show the common-mode self-bias loop, which is the loop that can
        ring.
@@ -57,13 +57,13 @@ design notes.
      - The replica switch runs at the zero-crossing current density and stands on a res_high_po
        that sets SP near 0.35 V.
      - headroom at every corner and the crossings (VLOCM, SP, least sink VDS, on-switch margin)
-     - fixed; VLOCM reads 1.1 to 1.2 V in this kit, SP 0.29 to 0.38 V
+     - fixed; VLOCM reads 1.05 to 1.25 V in this kit, SP 0.30 to 0.45 V over corners and crossings
    * - R6
      - The LO MIMs pass no DC, so an .op cannot hold a switching state and all four switches
        conduct in the s11 and nf benches.
      - degrades nf, s11 slightly
      - Each state is held by DC currents into LGP and out of LGN through the LO bias resistors.
-     - s11 and nf print V(LGP,LGN) and the switch currents
+     - s11 and nf print V(LGP,LGN); held_state prints the switch currents with --schematic
      - fixed
    * - R7
      - The bit-by-bit search never reads code 0, and an offset beyond the range is written out
@@ -79,7 +79,7 @@ design notes.
      - p1db runs a reference and two bracketing levels, each trim sample is one ngspice session and
        the whole run is held under 180 CPU-minutes.
      - CPU time of each bench from the signoff logs
-     - fixed; 38.9 CPU-minutes of benches, 10 minutes of wall time
+     - fixed; 78 CPU-minutes of benches on the extracted core, 17.7 minutes of wall time
    * - R9
      - if_mhz from a Fourier sum at 10 MHz is 10 by construction, so function_corners cannot fail.
      - row cannot fail
@@ -91,7 +91,7 @@ design notes.
      - degrades nf_dsb
      - The budget carries them; the stretch row may print unmet at ss_hot.
      - nf at ss_hot
-     - unmet at ss_hot (stretch)
+     - unmet at ss_hot (stretch), 14.71 dB on the extracted core
    * - P1
      - In this kit an nfet over a pfet at 0.8 mA needs VGS_n + VSG_p of about 1.85 V at ss_cold,
        so a self-biased inverter stack cannot fit 1.62 V with a tail, whatever the widths.

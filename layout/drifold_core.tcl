@@ -25,13 +25,7 @@ proc ::layout::core::pin_at {blocks block name} {
     return [list $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
 }
 
-proc ::layout::core::via3 {x1 y1 x2 y2} {
-    ::layout::rect via3 $x1 $y1 $x2 $y2
-    ::layout::rect m3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    ::layout::rect m4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-}
-
-proc ::layout::core::label {name layer x1 y1 x2 y2 {port 1}} {
+proc ::layout::core::name_net {name layer x1 y1 x2 y2 {port 1}} {
     if {$port} {
         ::layout::pin $name $layer $x1 $y1 $x2 $y2
     } else {
@@ -66,7 +60,7 @@ proc ::layout::core::draw {blocks} {
     foreach net {SP SN} {
         lassign [pin_at $blocks sink $net] layer x1 y1 x2 y2
         ::layout::rect m3 $x1 [expr {$cc_top - 1.0}] $x2 [expr {[lindex [dict get $origin sink] 1] + 1.0}]
-        label $net metal3 $x1 [expr {$cc_top - 1.0}] $x2 $cc_top 0
+        name_net $net metal3 $x1 [expr {$cc_top - 1.0}] $x2 $cc_top 0
     }
 
     # FEEDBACK TIES AND LOWER PINS
@@ -77,12 +71,12 @@ proc ::layout::core::draw {blocks} {
         ::layout::rect m2 $gx1 $bottom $gx2 $gy2
         ::layout::rect m2 $fx1 [expr {$bottom + 1.0}] $fx2 $fy2
         ::layout::rect m2 [expr {min($gx1, $fx1)}] [expr {$bottom + 1.0}] [expr {max($gx2, $fx2)}] [expr {$bottom + 2.0}]
-        label $gate metal2 $gx1 $bottom $gx2 [expr {$bottom + 1.0}]
+        name_net $gate metal2 $gx1 $bottom $gx2 [expr {$bottom + 1.0}]
     }
     foreach net {PBT PBG} {
         lassign [pin_at $blocks gm $net] layer x1 y1 x2 y2
         ::layout::rect m2 $x1 $bottom $x2 $y2
-        label $net metal2 $x1 $bottom $x2 [expr {$bottom + 1.0}]
+        name_net $net metal2 $x1 $bottom $x2 [expr {$bottom + 1.0}]
     }
 
     # VSS
@@ -93,7 +87,7 @@ proc ::layout::core::draw {blocks} {
     ::layout::rect m1 $rx2 $ry1 $vx2 $ry2
     ::layout::via via1 [expr {$vx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$vx2 - 0.1}] [expr {$ry2 - 0.1}]
     ::layout::rect m2 $vx1 $ry1 $vx2 [expr {$dac_y + 2.0}]
-    label VSS metal1 $rx1 $ry1 [expr {$rx1 + 3.0}] $ry2
+    name_net VSS metal1 $rx1 $ry1 [expr {$rx1 + 3.0}] $ry2
 
     lassign [pin_at $blocks sink VSS] layer sx1 sy1 sx2 sy2
     set dac_x [lindex [dict get $origin dac] 0]
@@ -113,13 +107,13 @@ proc ::layout::core::draw {blocks} {
     ::layout::stack [expr {$cx1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$cx2 - 0.1}] [expr {$ry2 - 0.1}]
     ::layout::rect m3 $cx1 $ry1 $cx2 $py2
     ::layout::rect m3 $cx1 $py1 $px1 $py2
-    label VDD metal1 [expr {$rx1 + 3.0}] $ry1 [expr {$rx1 + 6.0}] $ry2
+    name_net VDD metal1 [expr {$rx1 + 3.0}] $ry1 [expr {$rx1 + 6.0}] $ry2
 
     # LO AND SINK BIAS TO THE LEFT EDGE
     foreach {block net} {quad LGP quad LGN sink NBS} {
         lassign [pin_at $blocks $block $net] layer x1 y1 x2 y2
         ::layout::rect m2 0 $y1 $x2 $y2
-        label $net metal2 0 $y1 1.0 $y2
+        name_net $net metal2 0 $y1 1.0 $y2
     }
 
     # IF TO THE DAC
@@ -132,19 +126,19 @@ proc ::layout::core::draw {blocks} {
     set ifp_x [list [expr {$dac_x - 4.4}] [expr {$dac_x - 3.6}]]
     set ifn_x [list [expr {$dac_x - 2.6}] [expr {$dac_x - 1.8}]]
 
-    via3 [expr {$px1 + 0.3}] [expr {$junction + 0.45}] [expr {$px2 - 0.3}] [expr {$junction + 0.85}]
+    ::layout::via via3 [expr {$px1 + 0.3}] [expr {$junction + 0.45}] [expr {$px2 - 0.3}] [expr {$junction + 0.85}]
     ::layout::rect m4 [expr {$px1 + 0.2}] [expr {$junction + 0.35}] [lindex $ifp_x 1] [expr {$junction + 0.95}]
     ::layout::rect m4 {*}[lindex $ifp_x 0] [expr {$junction + 0.35}] [lindex $ifp_x 1] [expr {($dpy1 + $dpy2) / 2.0 + 0.4}]
-    via3 [expr {[lindex $ifp_x 0] + 0.1}] [expr {$dpy1 + 0.1}] [expr {[lindex $ifp_x 1] - 0.1}] [expr {$dpy2 - 0.1}]
+    ::layout::via via3 [expr {[lindex $ifp_x 0] + 0.1}] [expr {$dpy1 + 0.1}] [expr {[lindex $ifp_x 1] - 0.1}] [expr {$dpy2 - 0.1}]
     ::layout::rect m3 [lindex $ifp_x 0] $dpy1 [expr {$dpx1 + 0.5}] $dpy2
-    label IFP metal4 {*}[lindex $ifp_x 0] [expr {$junction + 2.0}] [lindex $ifp_x 1] [expr {$junction + 3.0}]
+    name_net IFP metal4 {*}[lindex $ifp_x 0] [expr {$junction + 2.0}] [lindex $ifp_x 1] [expr {$junction + 3.0}]
 
-    via3 [expr {$nx1 + 0.3}] [expr {$junction - 0.85}] [expr {$nx2 - 0.3}] [expr {$junction - 0.45}]
+    ::layout::via via3 [expr {$nx1 + 0.3}] [expr {$junction - 0.85}] [expr {$nx2 - 0.3}] [expr {$junction - 0.45}]
     ::layout::rect m4 [expr {$nx1 + 0.2}] [expr {$junction - 0.95}] [lindex $ifn_x 1] [expr {$junction - 0.35}]
     ::layout::rect m4 [lindex $ifn_x 0] [expr {$junction - 0.95}] [lindex $ifn_x 1] [expr {($dny1 + $dny2) / 2.0 + 0.4}]
-    via3 [expr {[lindex $ifn_x 0] + 0.1}] [expr {$dny1 + 0.1}] [expr {[lindex $ifn_x 1] - 0.1}] [expr {$dny2 - 0.1}]
+    ::layout::via via3 [expr {[lindex $ifn_x 0] + 0.1}] [expr {$dny1 + 0.1}] [expr {[lindex $ifn_x 1] - 0.1}] [expr {$dny2 - 0.1}]
     ::layout::rect m3 [lindex $ifn_x 0] $dny1 [expr {$dnx1 + 0.5}] $dny2
-    label IFN metal4 {*}[lindex $ifn_x 0] [expr {$junction + 2.0}] [lindex $ifn_x 1] [expr {$junction + 3.0}]
+    name_net IFN metal4 {*}[lindex $ifn_x 0] [expr {$junction + 2.0}] [lindex $ifn_x 1] [expr {$junction + 3.0}]
 
     # DAC PINS
     set dac_nets {NBD NCD}
@@ -152,16 +146,16 @@ proc ::layout::core::draw {blocks} {
         lappend dac_nets T$k TB$k
     }
     foreach net $dac_nets {
-        label $net {*}[pin_at $blocks dac $net]
+        name_net $net {*}[pin_at $blocks dac $net]
     }
 
     # PROBED INNER NETS
     foreach net {XP XN} {
         lassign [pin_at $blocks gm $net] layer x1 y1 x2 y2
-        label $net $layer $x1 [expr {$y2 - 1.0}] $x2 $y2 0
+        name_net $net $layer $x1 [expr {$y2 - 1.0}] $x2 $y2 0
     }
     lassign [dict get $blocks gm probes VP] layer x1 y1 x2 y2
-    label VP $layer $x1 $y1 $x2 $y2 0
+    name_net VP $layer $x1 $y1 $x2 $y2 0
 }
 
 # MAIN

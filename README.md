@@ -24,26 +24,33 @@ TRIM4..0 -------------------------------------------------> trimdec (SystemVeril
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, since the core is
-not drawn yet, and from one run: `make check` (`signoff run signoff/drifold.toml`) on commit
-d459d22, on a clean clone. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
-ss_hot (1.62 V, 85 C, passives low) and ff_cold (1.98 V, -40 C, passives low).
+Every figure below is from one run, `make check` through `.ci/run` on a clean clone of commit
+3ab5514 (`signoff run signoff/drifold.toml` and `signoff run signoff/drifold_core.toml`). The core is
+its extracted netlist, from Magic with capacitance; the match, bias and decoder are schematic. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives
+low) and ff_cold (1.98 V, -40 C, passives low). signoff's own table marks the rows of
+`signoff/drifold.toml` "on the schematic", because that configuration is of kind models; the cells
+file of every run there holds Magic's extraction of drifold_core (its first line says so).
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Conversion gain, cg_db (conv_gain) | at least 8 dB | 15.07 dB | 16.95 dB | 12.59 dB | 14.41 dB |
-| IF frequency from zero crossings, if_mhz (conv_gain) | 9.9 to 10.1 MHz | 10.000 | 9.997 | 9.999 | 10.000 |
-| Worst S11, 2.400 to 2.4835 GHz (s11) | at most -8 dB | -21.5 dB | -25.7 dB | -18.1 dB | -17.6 dB |
-| Offset after trim, worst of 20 samples (trim) | at most 3 mV | 0.81 mV | | | |
-| Offset before trim, worst of 20 samples (trim) | printed | 4.63 mV | | | |
-| Supply power, LO on (power) | at most 7 mW | 5.11 mW | | | |
-| DSB NF estimate from .noise (nf) | at most 14 dB, stretch | 12.37 dB | 10.67 dB | 14.35 dB (unmet) | 11.53 dB |
-| Input 1 dB compression (p1db) | at least -20 dBm, stretch | -11.1 dBm | | | |
-| Late over early ringing, worse mode (stability) | at most 0.01 | 6.7e-5 | 5.8e-5 | 1.2e-4 | 8.6e-5 |
-| IDD after a ramp against .op (startup) | at most 2 % | 7e-5 % | 1.1e-4 % | 1.5e-4 % | 3.6e-5 % |
+| Conversion gain, cg_db (conv_gain) | at least 8 dB | 14.41 dB | 16.34 dB | 11.98 dB | 13.78 dB |
+| IF frequency from zero crossings, if_mhz (conv_gain) | 9.9 to 10.1 MHz | 9.996 | 10.000 | 10.000 | 10.000 |
+| Worst S11, 2.400 to 2.4835 GHz (s11) | at most -8 dB | -27.4 dB | -32.5 dB | -20.1 dB | -19.2 dB |
+| Offset after trim, worst of 20 samples (trim) | at most 3 mV | 0.70 mV | | | |
+| Offset before trim, worst of 20 samples (trim) | printed | 10.87 mV | | | |
+| Supply power, LO on (power) | at most 7 mW | 5.15 mW | | | |
+| DSB NF estimate from .noise (nf) | at most 14 dB, stretch | 12.65 dB | 10.83 dB | 14.71 dB (unmet) | 11.71 dB |
+| Input 1 dB compression (p1db) | at least -20 dBm, stretch | -10.5 dBm | | | |
+| Late over early ringing, worse mode (stability) | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 |
+| IDD after a ramp against .op (startup) | at most 2 % | 1.4e-4 % | 5.1e-4 % | 3.6e-5 % | 1.1e-4 % |
+| Core gain from the gates, core_gain (drifold_core) | at least 6 dB, the core's own row | 12.16 dB | 13.72 dB | 10.28 dB | 12.25 dB |
 
-IIP3 and the model's agreement wait for the real-number model, and the decoder's logic bench and
-flow rows for their scripts. They stand in `signoff/pending` with every other open part.
+`signoff/drifold_core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match of
+159 devices and 75 ports, its row at the four corners, and its layout fault caught by LVS.
+`signoff/drifold.toml` ends in SIGNOFF OPEN. IIP3 and the model's agreement wait for the real-number
+model, and the decoder's logic bench and flow rows for their scripts. They stand in `signoff/pending`
+with every other open part.
 
 ## Pins
 

@@ -196,21 +196,42 @@ No block stopped working and no row was missed at a crossing, so no crossing is 
 
 ## Trim
 
-Run: the trim bench in `make check` on commit d459d22, 20 samples at tt. Sample 1 read 1.947 mV at
-midscale, then -8.980, -3.553, -0.809 and 0.576 mV at codes 24, 20, 18 and 17, so the step is
-1.37 mV a code with the LO on. Code 17 was held at 0.711 mV (-40 C) and 0.477 mV (85 C), and read
-0.575518 mV again at 27 C after the two temperature steps, the same as its first reading to the
-printed 1 nV, so the mismatch sample is kept through the resets. Over the 20 samples the untrimmed
-offset is at most 4.63 mV and the trimmed one at most 0.81 mV.
+Run: the trim bench in `make check` on commit 3ab5514, 20 samples at tt on the extracted core.
+Sample 1 read -5.097 mV at midscale, then 7.562, 1.243, -1.920 and -0.350 mV at codes 8, 12, 14 and
+13, and 2.835 mV at code 11, so the step is 1.57 mV a code with the LO on. Code 13 was held at
+-0.299 mV (-40 C) and -0.373 mV (85 C), and read -0.350226 mV again at 27 C after the two
+temperature steps, the same as its first reading to the printed 1 nV. Over the 20 samples the
+untrimmed offset is 0.60 to 10.87 mV and the trimmed one at most 0.70 mV.
+
+The procedure now refuses a part that it cannot trim (D3). The step is taken from the chosen code to
+the read neighbour with the larger reading, which on a working DAC lies away from the null, and it
+must fall between 0.4 and 5 mV with a higher code giving the lower reading. The chosen reading must
+lie within that step of zero. The measured steps are 1.57 mV at tt and 1.72 mV at the ss_hot_high
+crossing, well inside those bounds.
+
+## Benches on the extracted core (D2)
+
+Every bench in CI probes labelled nets only: ports of drifold and drifold_core, and XP, XN, SP and SN,
+which the layout labels and the extraction keeps by the schematic's names. VP comes out as xgm_vp,
+the name it has inside gm in the schematic. Device probes moved to held_state, gm_op and headroom,
+which run with `--schematic`. The trim bench includes `netlist/drifold_core.spice` only where
+`$SIGNOFF_NETLIST` does not define drifold_core, takes its cell list from `[library]`, and writes
+the core that ran into its log and output.
+
+Before the layout landed, s11 and two trim samples ran with drifold_core listed as a leaf, in a
+scratch configuration whose drifold_core schematic was the six blocks and the hierarchy in one file.
+s11 read -21.55 dB at tt, and the trim log said "drifold_core as listed"; the samples trimmed 5.13
+and 5.17 mV to 0.25 and 0.41 mV. The same benches then ran on the extracted core (trim log:
+"drifold_core as listed", from the cells file that signoff writes, which holds Magic's extraction).
 
 ## Self-mixing from layout coupling
 
 Run: `signoff sim signoff/drifold.toml selfmix --corner tt --at temp=T`, the case deck
-`tests/cases/selfmix.sp`. An unbalanced 5 fF from LGP to GP moves the untrimmed offset from -0.742 to
+`tests/cases/selfmix.sp`, on the schematic with its wire-load estimates, before the core was drawn. An unbalanced 5 fF from LGP to GP moves the untrimmed offset from -0.742 to
 -5.440 mV at 27 C, from -0.705 to -5.653 mV at -40 C and from -0.775 to -5.331 mV at 85 C. The
 coupling adds 4.70 mV at 27 C, 4.95 mV at -40 C and 4.56 mV at 85 C, so 0.25 mV of it returns as drift after a
-trim at 27 C. The schematic has no such
-coupling, so the extracted core must run the binding rows.
+trim at 27 C. The schematic has no such coupling, so the binding rows now run on the extracted core,
+whose netlist holds no capacitance from LGP or LGN to GP or GN (see Layout).
 
 ## Layout
 
@@ -276,18 +297,31 @@ row order, since the thermometer trim is monotonic whatever the mismatch.
 
 ### CPU time (R8)
 
-From the log files of each run in `make check` on commit d459d22, as the time from a run's command
-file to its last log line. Every run is one ngspice thread on its own core, so the time is close to
-its CPU time. The whole `.ci/run` took 10.1 minutes of wall time on 8 cores.
+From the run folders of `make check` through `.ci/run` on a clean clone of commit 3ab5514, as the time
+from a run's first file to its last. Every run is one ngspice thread on its own core, so the time is
+close to its CPU time. The whole `.ci/run` took 17.7 minutes of wall time on 8 cores.
 
-| Bench | Runs | Each (min) | In all (min) |
+| Bench (configuration) | Runs | Each (min) | In all (min) |
 |---|---|---|---|
-| conv_gain | 4 corners | 3.0 to 3.2 | 12.4 |
-| trim | 20 samples | about 1.1 | 21.6 |
-| p1db | tt | 2.7 | 2.7 |
-| stability | 4 corners | 0.3 to 0.4 | 1.4 |
-| s11, nf, startup | 4 corners each | under 0.1 | 0.7 |
-| power | tt | 0.2 | 0.2 |
+| conv_gain | 4 corners | 4.9 to 5.4 | 20.6 |
+| trim | 20 samples | 1.5 to 1.9 | 34.5 |
+| core_gain (drifold_core) | 4 corners | 3.1 to 3.7 | 13.7 |
+| p1db | tt | 4.4 | 4.4 |
+| stability | 4 corners | 0.6 to 0.7 | 2.6 |
+| s11, nf, startup | 4 corners each | 0.1 to 0.2 | 1.5 |
+| power | tt | 0.4 | 0.4 |
 
-The benches come to 38.9 CPU-minutes. The LO at 2.420 GHz case adds one more conv_gain run in the
-tests, and the s11 fault reruns s11 at four corners.
+The benches come to 78 CPU-minutes on the extracted core. The LO at 2.420 GHz case runs on the
+schematic in the tests (2.2 minutes), the s11 fault reruns s11 at four corners, and the layout fault
+reruns LVS (10 s).
+
+### Failure: the extracted core ran two to three times slower
+
+- Seen: core_gain at tt took 5 min 4 s on the extracted core against 1 min 58 s on the schematic,
+  and one trim sample about 3.5 minutes, which would have put the whole run near 30 minutes.
+- Cause: the extraction gives every finger its own device (the 80 tail fingers, the sinks' 50, the
+  quad's 40) and keeps the 124 shorted dummies, with 1,251 capacitors, and ngspice's default sparse
+  solver handles the larger matrix slowly.
+- Fix: every transient deck and the trim deck select KLU (`.options klu`). core_gain at tt took
+  3 min 34 s with the same 12.155 dB, and the trim samples kept their readings to the printed digit.
+  The .noise deck keeps the default solver, because KLU breaks .noise.
