@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::trim {
     variable lowest 0
     variable highest 31
-    variable stepLow 0.4    ;# mV, a third of the unit step with the LO on
+    variable stepLow 0.4    ;# mV, against a measured step of 1.4 to 1.7 mV with the LO on
     variable stepHigh 5.0   ;# mV
 }
 
