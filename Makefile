@@ -4,7 +4,7 @@ CORE_CONFIG := signoff/drifold_core.toml
 TYPICAL := conv_gain power s11 nf p1db stability startup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: build layout sim test check
+.PHONY: build layout sim test check model-trim model-band twotone
 
 build: build/trimdec.spice build/drifold_core.gds
 
@@ -31,3 +31,21 @@ check: build test
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# RECORDED SWEEPS
+# Each records what its runs printed, failed runs too, in doc/results/, whatever signoff's verdict.
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+model-trim: build
+	-$(SIGNOFF) sim $(CONFIG) model_trim --corner tt --samples 20 -j 8
+	tclsh scripts/record.tcl model_trim signoff sim $(CONFIG) model_trim --corner tt --samples 20
+
+model-band: build
+	-$(SIGNOFF) sim $(CONFIG) model_band --corner $(CORNERS) -j 4
+	tclsh scripts/record.tcl model_band signoff sim $(CONFIG) model_band --corner $(CORNERS)
+
+twotone: build
+	-$(SIGNOFF) sim $(CONFIG) twotone --corner tt
+	tclsh scripts/record.tcl twotone signoff sim $(CONFIG) twotone --corner tt
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt
+	tclsh scripts/record.tcl model signoff sim $(CONFIG) model --corner tt

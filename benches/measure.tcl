@@ -27,6 +27,42 @@ proc ::measure::largest_magnitude {values} {
     return $largest
 }
 
+# NGSPICE OUTPUT
+
+proc ::measure::is_ngspice_error {line} {
+    set patterns {
+        {^\s*(error|fatal)\y}
+        {^\s*command '.*' (failed|ignored)}
+        {^\s*meas.* failed!$}
+        {interrupted due to error}
+        {simulation\(s\) aborted}
+        {timestep too small}
+        {no circuit loaded}
+        {no such (command|file|vector)}
+        {undefined parameter}
+        {unable to open}
+        {too (few|many) parameters}
+        {could not find}
+    }
+    foreach pattern $patterns {
+        if {[regexp -nocase $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Whether a netlist file holds the named subcircuit itself.
+proc ::measure::defines {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error -errorcode {MEASURE FILE} "measure: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]
+}
+
 # IF DATA
 
 # Two columns from wrdata: time in seconds and V(IFP,IFN) in volts.
@@ -182,6 +218,14 @@ proc ::measure::source_amplitude {dbm} {
     return [expr {sqrt(2.0 * $sourceOhms * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
+proc ::measure::source_dbm {amplitude} {
+    variable sourceOhms
+    if {!($amplitude > 0)} {
+        return -code error -errorcode {MEASURE ZERO} "measure: not an amplitude: \"$amplitude\""
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $sourceOhms) / 1e-3)}]
+}
+
 proc ::measure::gain_db {amplitude dbm} {
     if {!($amplitude > 0)} {
         return -code error -errorcode {MEASURE ZERO} "measure: no IF amplitude to take a gain from"
@@ -212,4 +256,75 @@ proc ::measure::compression_input {referenceGain points} {
                  $lowCompression $lowLevel $highCompression $highLevel]
     }
     return [expr {$lowLevel + (1.0 - $lowCompression) * ($highLevel - $lowLevel) / ($highCompression - $lowCompression)}]
+}
+
+# MODEL FITS
+
+# DC magnitude and pole frequency of a one-pole response read at two frequencies.
+proc ::measure::one_pole {lowHz lowValue highHz highValue} {
+    foreach value [list $lowHz $lowValue $highHz $highValue] {
+        if {![is_number $value] || !($value > 0)} {
+            return -code error -errorcode {MEASURE GARBLED} "measure: a pole fit needs positive numbers, not \"$value\""
+        }
+    }
+    set ratio [expr {pow($lowValue / $highValue, 2)}]
+    set square [expr {$ratio > 1.0 ? ($highHz * $highHz - $ratio * $lowHz * $lowHz) / ($ratio - 1.0) : -1.0}]
+    if {!($highHz > $lowHz) || !($square > 0)} {
+        return -code error -errorcode {MEASURE POLE} \
+            [format "measure: %g at %g Hz and %g at %g Hz fit no single pole" $lowValue $lowHz $highValue $highHz]
+    }
+    set pole [expr {sqrt($square)}]
+    return [list [expr {$lowValue * sqrt(1.0 + pow($lowHz / $pole, 2))}] $pole]
+}
+
+# c3 of g v (1 + c3 v^2) from its gain to the fundamental, g (1 + 3/4 c3 A^2),
+# at two amplitudes.
+proc ::measure::cubic_from_compression {smallAmplitude smallGain largeAmplitude largeGain} {
+    foreach value [list $smallAmplitude $smallGain $largeAmplitude $largeGain] {
+        if {![is_number $value] || !($value > 0)} {
+            return -code error -errorcode {MEASURE GARBLED} "measure: a compression fit needs positive numbers, not \"$value\""
+        }
+    }
+    set ratio [expr {$largeGain / $smallGain}]
+    set span [expr {$largeAmplitude * $largeAmplitude - $ratio * $smallAmplitude * $smallAmplitude}]
+    if {!($largeAmplitude > 2.0 * $smallAmplitude) || !($span > 0)} {
+        return -code error -errorcode {MEASURE LEVELS} \
+            "measure: amplitudes $smallAmplitude and $largeAmplitude are too close for a compression fit"
+    }
+    return [expr {($ratio - 1.0) / (0.75 * $span)}]
+}
+
+# Amplitudes of the two tones and their third-order products in a two-tone IF
+# record, tones at lowHz and highHz after conversion, over one period of their spacing.
+proc ::measure::two_tone {times values lowHz highHz} {
+    set spacing [expr {$highHz - $lowHz}]
+    set periods [expr {$spacing > 0 ? $lowHz / $spacing : 0.0}]
+    if {!($spacing > 0) || abs($periods - round($periods)) > 1e-6 || !($lowHz > $spacing)} {
+        return -code error -errorcode {MEASURE GARBLED} "measure: tones at $lowHz and $highHz Hz are not on one grid"
+    }
+    set span [expr {1.0 / $spacing}]
+    return [dict create \
+                low [tone_amplitude $times $values $lowHz $span] \
+                high [tone_amplitude $times $values $highHz $span] \
+                low_product [tone_amplitude $times $values [expr {$lowHz - $spacing}] $span] \
+                high_product [tone_amplitude $times $values [expr {$highHz + $spacing}] $span]]
+}
+
+# Input third-order intercept in dBm for tones of dbm each. The lower of the
+# two sides is returned.
+proc ::measure::iip3_dbm {times values dbm lowHz highHz} {
+    if {![is_number $dbm]} {
+        return -code error -errorcode {MEASURE GARBLED} "measure: not a power in dBm: \"$dbm\""
+    }
+    set levels [two_tone $times $values $lowHz $highHz]
+    set intercepts {}
+    foreach side {low high} {
+        set fundamental [dict get $levels $side]
+        set product [dict get $levels ${side}_product]
+        if {!($fundamental > 0) || !($product > 0)} {
+            return -code error -errorcode {MEASURE ZERO} "measure: no tone or no product to take an intercept from"
+        }
+        lappend intercepts [expr {$dbm + 10.0 * log10($fundamental / $product)}]
+    }
+    return [tcl::mathfunc::min {*}$intercepts]
 }

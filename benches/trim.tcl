@@ -35,7 +35,7 @@ proc ::bench::write_deck {folder} {
     set lines [list "* Drifold trim search, one mismatch sample"]
     set netlist [setting SIGNOFF_NETLIST]
     set sources [list [setting SIGNOFF_HEADER] $netlist]
-    if {[defines $netlist drifold_core]} {
+    if {[measure::defines $netlist drifold_core]} {
         set core "drifold_core as listed, from $netlist"
     } else {
         lappend sources netlist/drifold_core.spice
@@ -56,17 +56,6 @@ proc ::bench::write_deck {folder} {
     puts $channel [join $lines \n]
     close $channel
     return [list $deck $core]
-}
-
-# Whether a netlist file holds the named subcircuit itself.
-proc ::bench::defines {path cell} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "trim bench: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]
 }
 
 # NGSPICE SESSION
@@ -147,26 +136,7 @@ proc ::bench::new_errors {} {
 }
 
 proc ::bench::is_error {line} {
-    set patterns {
-        {^\s*(error|fatal)\y}
-        {^\s*command '.*' (failed|ignored)}
-        {^\s*meas.* failed!$}
-        {interrupted due to error}
-        {simulation\(s\) aborted}
-        {timestep too small}
-        {no circuit loaded}
-        {no such (command|file|vector)}
-        {undefined parameter}
-        {unable to open}
-        {too (few|many) parameters}
-        {could not find}
-    }
-    foreach pattern $patterns {
-        if {[regexp -nocase $pattern $line]} {
-            return 1
-        }
-    }
-    return 0
+    return [measure::is_ngspice_error $line]
 }
 
 proc ::bench::stop {clean} {

@@ -228,13 +228,13 @@ proc netlist_file {text} {
 }
 
 test bench-core-listed {a netlist that defines drifold_core is used alone} -body {
-    list [bench::defines [netlist_file "* cells\n.subckt match A B\n.ends\n.SUBCKT drifold_core VDD VSS\n.ends\n"] drifold_core] \
-        [bench::defines [netlist_file ".subckt gm VDD VSS\nXCORE a b drifold_core\n.ends\n"] drifold_core] \
-        [bench::defines [netlist_file ".subckt drifold_core_spare VDD\n.ends\n"] drifold_core]
+    list [measure::defines [netlist_file "* cells\n.subckt match A B\n.ends\n.SUBCKT drifold_core VDD VSS\n.ends\n"] drifold_core] \
+        [measure::defines [netlist_file ".subckt gm VDD VSS\nXCORE a b drifold_core\n.ends\n"] drifold_core] \
+        [measure::defines [netlist_file ".subckt drifold_core_spare VDD\n.ends\n"] drifold_core]
 } -result {1 0 0}
 
 test bench-core-missing-netlist {a netlist that cannot be read fails} -body {
-    bench::defines /nonexistent/cells.spice drifold_core
+    measure::defines /nonexistent/cells.spice drifold_core
 } -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

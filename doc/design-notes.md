@@ -283,6 +283,56 @@ row order, since the thermometer trim is monotonic whatever the mismatch.
 - cap_mim_m3_1 units are at most 30 um a side in this kit, so the 40 um VP MIM became four 20 um
   units and each 32 um coupling MIM four 16 um units, with the same area.
 
+## Model
+
+`model/drifold_rnm.sv` follows the signal from the gates to the IF. The gate voltage is A_match(f)
+times the RF at the matched input. Gdel turns it into the current delivered into SP (and its negative
+into SN), with the cubic term c3 on the gate voltage. Each side's current stops at that side's sink
+current, because a side whose sink current is all taken by the RF current turns its switches off.
+The sign of the LO commutates the current, and Zconv with one pole at fp turns it into V(IFP,IFN).
+The offset is off0 at code 16 and falls by one step for every unit that the decoder turns on.
+
+`benches/model.tcl` takes every parameter from block runs on the core as listed in
+`signoff/drifold.toml`, at the corner and seed of the run, probed at the labelled nets XP, SP and SN:
+
+| Parameter | Block run |
+|---|---|
+| A_match(f), 2.39 to 2.50 GHz | .ac of the whole circuit with one switch a pair held on, V(GP,GN) over half the EMF |
+| Gdel(f) | the same .ac with SP and SN held at RF ground by 1 uF, the current into them over V(GP,GN) |
+| sink current | .op with LGP and LGN at ground and SP and SN held at their own DC with every switch at VLOCM |
+| Zconv, fp | 20 uA at 2.44 and 2.47 GHz injected into SP and SN, LO on, RF quiet, the IF at 10 and 40 MHz fitted to one pole |
+| c3 | the core driven through the match at 0.7 of the clip and 10 dB below, LO on, V_IF over V(GP,GN) |
+| off0, step | IF offset at codes 16, 15 and 17, LO on, no RF, averaged over 20 ns like a trim reading |
+
+The same command runs the whole circuit at -40 dBm for the gain that the model is compared with, so
+none of the parameters comes from that run. Run: `signoff sim signoff/drifold.toml model --corner C`
+(one corner a run, 6.5 minutes of one core).
+
+| Corner | iip3_dbm | Model gain (dB) | Transistors (dB) | gain_error_db | Norton error (dB) | Gdel (mS) | Zconv (ohm) | fp (MHz) | c3 (1/V^2) | Sink (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.099 | 14.315 | 14.405 | 0.091 | -0.184 | 5.379 | 739.6 | 91.6 | -3.749 | 0.522 |
+| ss_cold | -1.929 | 16.223 | 16.340 | 0.117 | -0.227 | 5.832 | 813.3 | 85.0 | -5.453 | 0.514 |
+| ss_hot | 1.501 | 11.888 | 11.979 | 0.092 | -0.174 | 4.670 | 687.3 | 97.8 | -3.098 | 0.533 |
+| ff_cold | 0.015 | 13.746 | 13.777 | 0.032 | -0.121 | 6.282 | 644.1 | 105.5 | -4.525 | 0.526 |
+
+### Norton pair (D1)
+
+The Norton error is Gdel x Zconv at 10 MHz against V_IF over V(GP,GN) of the gate-driven run 10 dB
+under the compression level, from the same model run. It reads -0.184 dB at tt, inside the 0.2 dB
+that D1 asks for, and -0.23 dB at ss_cold. The pair reads low at every corner, so some of the cc
+current's path is still missed. The model's gain error stays under 0.12 dB because A_match from the
+held-state .ac reads about 0.1 dB above the gate voltage of the running circuit, which cancels part
+of it. We keep both readings in the model bench's output to watch them.
+
+### Two-tone (R2)
+
+`benches/twotone.sp` drives the whole circuit with two tones of -30 dBm at 2.440 and 2.445 GHz, as
+Norton currents across the fixture's 50 ohm, and reads the tones and the products at 5 and 20 MHz over
+one 200 ns period of their spacing after 250 ns. At tt the transistors give an IIP3 of +0.013 dBm
+and the model +0.099 dBm, 0.09 dB apart against the 1 dB of R2 (`make twotone`). The products sit
+60 dB under the tones at -30 dBm, so the sweep stays in the third-order region below the clip, which
+starts near -21 dBm a tone.
+
 ## Simulation time
 
 ### Failure: conv_gain took 12 minutes with the decoder as transistors
