@@ -36,9 +36,12 @@ check: build test
 # Each records what its runs printed, failed runs too, in doc/results/, whatever signoff's verdict.
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 
+# The transistor trim over the same 20 seeds is recorded beside the model's.
 model-trim: build
-	-$(SIGNOFF) sim $(CONFIG) model_trim --corner tt --samples 20 -j 8
+	-$(SIGNOFF) sim $(CONFIG) model_trim --corner tt --samples 20 -j 4
 	tclsh scripts/record.tcl model_trim signoff sim $(CONFIG) model_trim --corner tt --samples 20
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 20 -j 6
+	tclsh scripts/record.tcl trim signoff sim $(CONFIG) trim --corner tt --samples 20
 
 model-band: build
 	-$(SIGNOFF) sim $(CONFIG) model_band --corner $(CORNERS) -j 4

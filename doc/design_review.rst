@@ -24,17 +24,19 @@ design notes.
      - blocks model_gain
      - The model's transconductance is Gdel, the current delivered into SP and SN from a gm, cc,
        quad and sink run. Zconv comes from a quad, sink, load and dac run with the real IF load.
-     - model bench gain_error_db at the four corners, and a test that the model's gain is the
-       product of its parameters
-     - model not built
+     - model bench gain_error_db at the four corners, and the test model-gain-product, whose
+       second case halves Gdel and must halve the gain
+     - fixed, gain_error_db is 0.03 to 0.12 dB at the four corners
    * - R2
      - The only cubic term of the planned model sat on the inverter, whose n and p terms cancel, so
        the model's IIP3 would pass whatever the quad or the IF did.
      - blocks iip3
      - c3 is fitted from the core's compression with the LO on and the IF loaded as in use, and the
        model clips the per-side current at the sink current.
-     - twotone at tt against the model's IIP3, and the circuit fault that raises RL
-     - model not built
+     - twotone at tt against the model's IIP3, and a circuit fault in the bias that must pull the
+       model's IIP3 under its limit
+     - fixed in the model, the transistors give +0.013 dBm and the model +0.099 dBm at tt; the
+       circuit fault is open (see the pending list)
    * - R3
      - A plain self-biased inverter carries about a quarter of its current at ss_cold, which costs
        5 to 6 dB of gain at the slow corners.
@@ -118,7 +120,8 @@ design notes.
      - XP, XN, SP and SN are labelled in the layout, and Gdel, Zconv, c3 and the offsets come from
        the extracted core. The model is compared with the whole circuit holding that core.
      - model bench at the four corners after layout
-     - XP, XN, SP, SN and VP labelled in the layout; model not built
+     - fixed, every parameter comes from the extracted core probed at SP and SN, and model_gain
+       holds at the four corners
    * - D1
      - On the flat extracted core, Zconv taken from a current injected at SP and SN sees the
        transconductor behind cc, so part of that current flows back into XP. Gdel already holds
@@ -129,7 +132,8 @@ design notes.
        its load.
      - a design run at tt on the core (V_IF over the cc current against Gdel x Zconv, within
        0.2 dB) and model_gain at the four corners
-     - model not built; the rule stands in the model row of signoff/pending
+     - fixed, the pair reads -0.18 dB at tt against the gate-driven core (-0.12 to -0.23 dB at
+       the four corners), and model_gain holds
    * - D2
      - Once drifold_core is an extracted flat leaf, device probes such as @m...xm1 are voided and
        the trim deck would define drifold_core twice and name cells that are no longer listed.

@@ -333,6 +333,65 @@ and the model +0.099 dBm, 0.09 dB apart against the 1 dB of R2 (`make twotone`).
 60 dB under the tones at -30 dBm, so the sweep stays in the third-order region below the clip, which
 starts near -21 dBm a tone.
 
+### Circuit fault for the model (open)
+
+The second circuit fault must be a slip in a block that stays schematic and must pull the model's
+IIP3 under -10 dBm. Every slip tried so far moves the model and the transistors together but leaves
+both above the limit, so no fault is entered and `fault_model` stays in the pending list. Each row
+is one `signoff sim signoff/drifold.toml model --corner tt` on a scratch copy with the slip, and the
+transistor two-tone is `signoff sim signoff/drifold.toml twotone --corner tt` on the same copy.
+
+| Slip | SP in .op (V) | Sink (mA) | c3 (1/V^2) | Model IIP3 (dBm) | Transistor IIP3 (dBm) |
+|---|---|---|---|---|---|
+| none | 0.382 | 0.522 | -3.75 | 0.10 | 0.01 |
+| XRRS 3 times too long (l=40), bias | 0.798 | 0.552 | -11.8 | -4.92 | -5.74 |
+| XRRS 3.5 times too long (l=46.5), bias | 0.821 | 0.553 | -9.71 | not read | -4.76 |
+| XRRS 5 times too long (l=66.5), bias | 0.855 | 0.554 | -5.67 | not read | not run |
+| XRRS 7 times too long (l=93.1), bias | 0.875 | 0.555 | -4.21 | not read | not run |
+| XRRS 3 times too short (l=4.43), bias | 0.174 | 0.461 | -3.77 | not read | not run |
+| XRRS 10 times too short (l=1.33), bias | 0.107 | 0.366 | -3.89 | not read | not run |
+| XRCN 10 times too short (l=1.4), bias | 0.338 | 0.834 | -4.74 | not read | not run |
+| PBT and PBG swapped on XCORE, drifold.spice | 0.382 | 0.522 | -3.90 | -0.06 | not run |
+| NBS and NBD swapped on XCORE, drifold.spice | not read | 1.538 | -2.36 | 2.06 | not run |
+
+"Not read" means the run was stopped once c3 was known, because c3 alone sets the model's intercept
+below the clip. A longer XRRS lifts SP and takes the switches toward triode on the IF swing, which
+is the mechanism of the plan. The largest effect is near three times the length, where the margin
+is gone, and it is only 5 to 6 dB. Beyond that XMPV runs out of headroom, so VLOCM and SP stop
+rising, and the switches sit deeper in triode, where they behave as resistors and the cubic term
+falls again. Swapping neighbouring bias ports on the core's instance changes the gain (by -11 dB
+for the sinks on the DAC's reference) but not the intercept, which the model follows with a gain
+error of 0.0002 dB. The two-tone agrees with the model within 0.8 dB under the slip, so the model does
+follow the quad's triode (R2). We do not weaken the design to make a slip fail.
+
+## Decoder
+
+`rtl/trimdec.sv` turns the 5-bit code into a 31-unit thermometer and its complement. The testbench
+`model/trimdec_tb.sv` drives the decoder and the model with every code from 0 to 31. It checks that
+exactly that many units are high and that they are the low ones, that TB is the complement, and
+that the model's IF offset falls by one step a code. The reset test floats TRIM, then makes it
+unknown, then drives midscale, and counts the T, TB and v_if outputs that are still unknown. It
+fails if no output is unknown while TRIM floats, so it can see an unknown output. `model/logic.tcl`
+runs the bench on the RTL and on the gate netlist of `build/trimdec.json` with the kit's cell models.
+Its round parameter values are in `tests/fixtures/round.params`.
+
+The logic fault `tests/faults/trimdec_compare.patch` turns `>` into `>=`. On a scratch copy the
+bench gave 94 failures, all from the RTL run.
+
+`flow/run.tcl` takes the decoder through the stock OpenROAD flow at sky130hd with CORNERS = slow fast
+on a 50 x 50 um die. A 10 ns virtual clock sets the port budgets, and the 5 % derate is in
+`flow/constraint.sdc`. Each corner's slack is read in its own OpenROAD session from `6_final.odb`
+with the flow's parasitics. The flow run took 64 s of wall time (`signoff sim signoff/drifold.toml
+flow`) and gave no routing violation, setup slack of 3.683 ns (slow) and 5.296 ns (fast) and hold
+slack of 0.828 ns (slow) and 0.363 ns (fast).
+
+The whole-circuit benches simulate `build/trimdec.spice`, which `scripts/trimdec_spice.tcl` writes
+from its own yosys run, not the flow's netlist. The flow script proves the two the same logic. yosys
+reads the kit Liberty as cells with their functions, and `sat -verify -prove` over a miter of the
+routed `6_final.v` against `build/trimdec.json`, and against `rtl/trimdec.sv`, must find no
+difference at any of the 62 outputs for any input. A mismatch stops the flow bench. The proof is
+two-valued and does not compare unknown states, which the reset test covers.
+
 ## Simulation time
 
 ### Failure: conv_gain took 12 minutes with the decoder as transistors
