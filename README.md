@@ -48,9 +48,26 @@ file of every run there holds Magic's extraction of drifold_core (its first line
 
 `signoff/drifold_core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match of
 159 devices and 75 ports, its row at the four corners, and its layout fault caught by LVS.
-`signoff/drifold.toml` ends in SIGNOFF OPEN. IIP3 and the model's agreement wait for the real-number
-model, and the decoder's logic bench and flow rows for their scripts. They stand in `signoff/pending`
-with every other open part.
+
+The model, the decoder and the sweeps:
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| IIP3 at the source, model (model) | at least -10 dBm | +0.10 dBm | -1.93 dBm | +1.50 dBm | +0.02 dBm | `signoff sim signoff/drifold.toml model --corner C` |
+| Model against transistors on conversion gain (model) | at most 0.5 dB | 0.09 dB | 0.12 dB | 0.09 dB | 0.03 dB | same |
+| Model against transistors, 2.400 to 2.4835 GHz (model_band) | printed | 0.12 dB | 0.14 dB | 0.12 dB | 0.05 dB | `make model-band` |
+| IIP3 at the source, transistor two-tone (twotone) | printed, within 1 dB of the model | +0.01 dBm | | | | `make twotone` |
+| Offset after trim on the model, worst of 20 seeds (model_trim) | printed | 0.67 mV | | | | `make model-trim` |
+| Decoder bench failures and unknown outputs (logic) | 0 and 0 | 0 and 0 | | | | `signoff sim signoff/drifold.toml logic` |
+| Decoder routing violations, OpenROAD at sky130hd (flow) | 0 | 0 | | | | `signoff sim signoff/drifold.toml flow` |
+| Decoder setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 | 3.68, 0.83 ns slow; 5.30, 0.36 ns fast | | | | same |
+
+The sweeps record what each run printed in `doc/results/`, with the command and commit. The
+datasheet, `doc/datasheet.md`, gives every figure with its corner, its kind (model, schematic or
+extracted) and its run, the areas and the plots. `signoff/drifold.toml` ends in SIGNOFF OPEN: the
+second circuit fault, which must pull the model's IIP3 under its limit, is not found yet (every bias
+slip tried moves the model and the transistors together and leaves both above -10 dBm), and the NF
+stretch row is unmet at ss_hot. Both stand in `signoff/pending`.
 
 ## Pins
 
@@ -87,14 +104,18 @@ Two commands do all the set-up on a fresh machine:
 - `make sim` builds the decoder netlist and the layout and runs the whole circuit at typical
   (conv_gain, power, s11, nf, p1db, stability, startup) on the extracted core, and prints each
   bench's figures.
+- `make model-band`, `make model-trim` and `make twotone` run the sweeps that are too long for CI
+  and record their results, failed runs too, in `doc/results/`.
 - `make check` builds everything from source, runs the tests in `tests/`, runs `signoff run` on
   `signoff/drifold_core.toml` (the drawn core: DRC, LVS, extraction, its own row and its layout
   fault) and on `signoff/drifold.toml` (every locked row), and prints `signoff/pending`. `.ci/run`
   installs what it needs and calls it.
 
 The tools are the ones of the machine: ngspice with the SKY130 models under `$PDK_ROOT`, Magic,
-netgen and KLayout, yosys with `read_slang`, tclsh 8.6 with tcllib, GNU make and patch, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a
+netgen and KLayout, yosys with `read_slang`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make and patch, and `signoff`, the project's sign-off
+command. The datasheet plots need Python 3 with matplotlib (`python3 scripts/datasheet_plots.py`),
+which CI does not run. Only a last line of SIGNOFF PASS from `signoff run` is a
 sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, and the macro is
 not signed off while a row stands there.
 
@@ -105,9 +126,11 @@ not signed off while a row stands there.
 | `netlist/` | one block a file, and the hierarchy files `drifold_core.spice` and `drifold.spice` |
 | `layout/` | `drifold_core.tcl`, the Magic script that draws the core, and one file a block |
 | `rtl/` | `trimdec.sv`, the trim decoder |
-| `scripts/` | `trimdec_spice.tcl`, which synthesises the decoder with yosys and writes `build/trimdec.spice`, and `layout_png.py` |
-| `benches/` | one ngspice deck a bench, the shared fixture, the IF measurements, the trim bench driver and `crossings.toml` for design runs at the crossings |
+| `model/` | `drifold_rnm.sv`, the real-number model, its stimulus testbench, and the decoder's testbench with its driver |
+| `flow/` | `config.mk`, `constraint.sdc` and `run.tcl`, the decoder through OpenROAD-flow-scripts |
+| `scripts/` | `trimdec_spice.tcl`, which synthesises the decoder with yosys and writes `build/trimdec.spice`, `record.tcl`, which records a sweep, and the picture scripts `layout_png.py` and `datasheet_plots.py` |
+| `benches/` | one ngspice deck a bench, the shared fixture, the IF measurements, the trim and model bench drivers and `crossings.toml` for design runs at the crossings |
 | `trim/` | `trim.tcl`, the production trim procedure |
-| `tests/` | tcltest files, case decks in `cases/` and planted faults in `faults/` |
+| `tests/` | tcltest files, case decks in `cases/`, planted faults in `faults/` and the logic bench's parameters in `fixtures/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet, design notes, the design review table, the plots and the recorded sweeps in `results/` |

@@ -100,17 +100,17 @@ the flow times its own slow and fast Liberty corners.
 | Conversion gain at 2.440 GHz (dB) | none | 14.315 | 16.223 | 11.888 | 13.746 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | Conversion gain at 2.440 GHz in the model bench (dB) | none | 14.405 | 16.340 | 11.979 | 13.777 | extracted | `signoff sim signoff/drifold.toml model --corner C` |
 | Model against transistors on conversion gain, magnitude of the difference (dB) | at most 0.5 | 0.091 | 0.117 | 0.092 | 0.032 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Model against transistors across the band at 2.400, 2.440 and 2.4835 GHz, worst magnitude (dB) | none | | | | | model | `make model-band`, doc/results/model_band.csv |
-| IF offset after trim on the model, worst of 20 mismatch samples (mV) | none | | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
-| IF offset before trim on the model at midscale, worst of 20 mismatch samples (mV) | none | | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
-| Match voltage gain at 2.440 GHz, A_match | model parameter | 1.3136 | | | | model | `signoff sim signoff/drifold.toml model --corner C` |
+| Model against transistors across the band at 2.400, 2.440 and 2.4835 GHz, worst magnitude (dB) | none | 0.115 | 0.143 | 0.116 | 0.052 | model | `make model-band`, doc/results/model_band.csv |
+| IF offset after trim on the model, worst of 20 mismatch samples (mV) | none | 0.67 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
+| IF offset before trim on the model at midscale, worst of 20 mismatch samples (mV) | none | 10.87 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
+| Match voltage gain at 2.440 GHz, A_match | model parameter | 1.3136 | 1.3741 | 1.2304 | 1.2080 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | Current into SP and SN over gate voltage at 2.440 GHz, Gdel (mS) | model parameter | 5.379 | 5.832 | 4.670 | 6.282 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | IF voltage over RF current into SP and SN, Zconv (ohm) | model parameter | 739.6 | 813.3 | 687.3 | 644.1 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | IF pole (MHz) | model parameter | 91.6 | 85.0 | 97.8 | 105.5 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | Cubic term on the gate voltage, c3 (1/V^2) | model parameter | -3.749 | -5.453 | -3.098 | -4.525 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | Sink current per side (mA) | model parameter | 0.522 | 0.514 | 0.533 | 0.526 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF offset at midscale, off0 (mV) | model parameter | -0.68 | | | | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF offset step per code, step (mV) | model parameter | 1.471 | | | | model | `signoff sim signoff/drifold.toml model --corner C` |
+| IF offset at midscale, off0 (mV) | model parameter | -0.68 | -0.70 | -0.63 | -0.61 | model | `signoff sim signoff/drifold.toml model --corner C` |
+| IF offset step per code, step (mV) | model parameter | 1.471 | 1.531 | 1.347 | 1.285 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | Decoder bench failures, RTL and gate netlist around the model | 0 | 0 | - | - | - | model | `signoff sim signoff/drifold.toml logic` |
 | Decoder outputs unknown after the reset test | 0 | 0 | - | - | - | model | `signoff sim signoff/drifold.toml logic` |
 | Decoder routing violations, stock OpenROAD flow at sky130hd | 0 | 0 | - | - | - | layout | `signoff sim signoff/drifold.toml flow` |
@@ -141,7 +141,7 @@ doc/results/twotone.csv and doc/results/model.csv).
 ![IF offset before and after trim](offset_trim.png)
 
 IF offset at midscale and after trim over the 20 mismatch samples at tt, on transistors
-(doc/results/trim.csv) and on the model (`make model-trim`, doc/results/model_trim.csv).
+and on the model, both from `make model-trim` (doc/results/trim.csv and doc/results/model_trim.csv).
 
 ## Area
 
@@ -186,3 +186,7 @@ input compression are judged at tt alone. The model's trim runs over the same 20
 The stretch row for noise figure is unmet at ss_hot, at 14.71 dB against 14 dB on the extracted
 core. The termination alone costs about 3 dB, and gm is lowest at that corner. No attempt to lower
 it has been made yet, and it stands in the pending list. It is a stretch row, so it gates nothing.
+
+The planted circuit fault that must pull the model's IIP3 under -10 dBm is not found yet. Bias slips
+that lift SP three times further than designed move the transistors' IIP3 to -5.7 dBm and the
+model's to -4.9 dBm, and none tried reaches the limit. It stands in the pending list.
