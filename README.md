@@ -25,7 +25,7 @@ TRIM4..0 -------------------------------------------------> trimdec (SystemVeril
 ## Results
 
 Every figure below is from one run, `make check` through `.ci/run` on a clean clone of commit
-3ab5514 (`signoff run signoff/drifold.toml` and `signoff run signoff/drifold_core.toml`). The core is
+bffbff9 (`signoff run signoff/drifold.toml` and `signoff run signoff/drifold_core.toml`). The core is
 its extracted netlist, from Magic with capacitance; the match, bias and decoder are schematic. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives
 low) and ff_cold (1.98 V, -40 C, passives low). signoff's own table marks the rows of
@@ -64,10 +64,14 @@ The model, the decoder and the sweeps:
 
 The sweeps record what each run printed in `doc/results/`, with the command and commit. The
 datasheet, `doc/datasheet.md`, gives every figure with its corner, its kind (model, schematic or
-extracted) and its run, the areas and the plots. `signoff/drifold.toml` ends in SIGNOFF OPEN: the
-second circuit fault, which must pull the model's IIP3 under its limit, is not found yet (every bias
-slip tried moves the model and the transistors together and leaves both above -10 dBm), and the NF
-stretch row is unmet at ss_hot. Both stand in `signoff/pending`.
+extracted) and its run, the areas and the plots. The model and decoder rows above are also judged in
+`make check`, which read the same values at bffbff9.
+
+Both configurations end in SIGNOFF PASS at bffbff9. The macro is still not released, because
+`signoff/pending` holds one part of the specification that is not built: the second circuit fault,
+which must pull the model's IIP3 under its limit. Every slip tried in the bias moves the model and
+the transistors together and leaves both above -10 dBm. The NF stretch row is unmet at ss_hot and is
+printed there too.
 
 ## Pins
 

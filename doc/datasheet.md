@@ -83,17 +83,17 @@ the flow times its own slow and fast Liberty corners.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Kind | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 2.440 GHz, IF over RF amplitude at the matched input (dB) | at least 8 | 14.41 | 16.34 | 11.98 | 13.78 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| IF frequency from zero crossings, RF 2.440 GHz, LO 2.430 GHz (MHz) | 9.9 to 10.1 | 9.996 | 10.000 | 10.000 | 10.000 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Worst S11 from 2.400 to 2.4835 GHz, 100 ohm differential, with the match (dB) | at most -8 | -27.4 | -32.5 | -20.1 | -19.2 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| IF offset after trim, worst of 20 mismatch samples, code found at 27 C and held at -40 and 85 C (mV) | at most 3 | 0.70 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| IF offset before trim at midscale, worst of 20 mismatch samples (mV) | printed | 10.87 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Supply power with the LO on, IREF included (mW) | at most 7 | 5.15 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| DSB noise figure, estimate from .noise at the held switching states (dB) | at most 14, stretch | 12.65 | 10.83 | 14.71, unmet | 11.71 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Input 1 dB compression at the source (dBm) | at least -20, stretch | -10.5 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Late over early ringing after a kick at the gates, worse of the two modes | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Supply current after a ramp against the DC operating point (%) | at most 2 | 1.4e-4 | 5.1e-4 | 3.6e-5 | 1.1e-4 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit 3ab5514 |
-| Core gain from the gates to the IF, core_gain (dB) | at least 6, the core's own row | 12.16 | 13.72 | 10.28 | 12.25 | extracted | `make check` (`signoff run signoff/drifold_core.toml`), commit 3ab5514 |
+| Conversion gain at 2.440 GHz, IF over RF amplitude at the matched input (dB) | at least 8 | 14.41 | 16.34 | 11.98 | 13.78 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| IF frequency from zero crossings, RF 2.440 GHz, LO 2.430 GHz (MHz) | 9.9 to 10.1 | 9.996 | 10.000 | 10.000 | 10.000 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Worst S11 from 2.400 to 2.4835 GHz, 100 ohm differential, with the match (dB) | at most -8 | -27.4 | -32.5 | -20.1 | -19.2 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| IF offset after trim, worst of 20 mismatch samples, code found at 27 C and held at -40 and 85 C (mV) | at most 3 | 0.70 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| IF offset before trim at midscale, worst of 20 mismatch samples (mV) | printed | 10.87 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Supply power with the LO on, IREF included (mW) | at most 7 | 5.15 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| DSB noise figure, estimate from .noise at the held switching states (dB) | at most 14, stretch | 12.65 | 10.83 | 14.71, unmet | 11.71 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Input 1 dB compression at the source (dBm) | at least -20, stretch | -10.5 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Late over early ringing after a kick at the gates, worse of the two modes | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Supply current after a ramp against the DC operating point (%) | at most 2 | 1.4e-4 | 5.1e-4 | 3.6e-5 | 1.1e-4 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
+| Core gain from the gates to the IF, core_gain (dB) | at least 6, the core's own row | 12.16 | 13.72 | 10.28 | 12.25 | extracted | `make check` (`signoff run signoff/drifold_core.toml`), commit bffbff9 |
 | Core gain from the gates to the IF, core_gain (dB) | none, for comparison | 13.09 | - | - | - | schematic | `signoff sim signoff/drifold_core.toml core_gain --corner tt --schematic` |
 | IIP3 at the source, tones at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | at least -10 | 0.099 | -1.929 | 1.501 | 0.015 | model | `signoff sim signoff/drifold.toml model --corner C` |
 | IIP3 at the source, tones of -30 dBm at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | none, checks the model | +0.013 | - | - | - | extracted | `make twotone`, doc/results/twotone.csv |

@@ -419,8 +419,12 @@ close to its CPU time. The whole `.ci/run` took 17.7 minutes of wall time on 8 c
 | stability | 4 corners | 0.6 to 0.7 | 2.6 |
 | s11, nf, startup | 4 corners each | 0.1 to 0.2 | 1.5 |
 | power | tt | 0.4 | 0.4 |
+| model (commit bffbff9) | 4 corners | 7.3 to 7.6 | 29.8 |
 
-The benches come to 78 CPU-minutes on the extracted core. The LO at 2.420 GHz case runs on the
+The benches come to 78 CPU-minutes on the extracted core. The model bench added 30 CPU-minutes at
+commit bffbff9, and the flow and logic benches about 1 minute. The whole `.ci/run` on a clean clone
+of bffbff9 with an empty HOME took 18.6 minutes of wall time, with both configurations in SIGNOFF
+PASS and 71 tests passing. The LO at 2.420 GHz case runs on the
 schematic in the tests (2.2 minutes), the s11 fault reruns s11 at four corners, and the layout fault
 reruns LVS (10 s).
 
