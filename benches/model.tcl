@@ -181,8 +181,7 @@ proc ::model::small_signal {folder} {
         "alter vfsn dc = \$sn_text" \
         "op" \
         "let isink = -0.5 * (i(vfsp) + i(vfsn))" \
-        "let sink_mismatch = abs(i(vfsp) - i(vfsn)) / abs(i(vfsp) + i(vfsn))" \
-        "print isink sink_mismatch" \
+        "print isink" \
         ".endc"]
     set text [simulate $folder small_signal "Model parameters from .op and .ac: A_match, Gdel and the sink current" \
                   $body {a_match.txt gdel.txt}]
@@ -267,12 +266,19 @@ proc ::model::compression {folder small} {
     return [dict create c3 $c3 core_gain $smallGain large_dbm $largeDbm large_gate $largeGate]
 }
 
+# The mean of the IF over the last whole LO periods of a trim reading's window.
+proc ::model::offset_mean {times values} {
+    variable loHz
+    variable offsetAverage
+    set span [expr {int($offsetAverage * $loHz) / $loHz}]
+    lassign [measure::last_span $times $values $span] spanTimes spanValues
+    return [expr {[measure::integral $spanTimes $spanValues] / $span}]
+}
+
 # Offset at midscale and its neighbours, averaged like a trim reading.
 proc ::model::offsets {folder} {
     variable loHz
     variable offsetStop
-    variable offsetAverage
-    set span [expr {int($offsetAverage * $loHz) / $loHz}]
     set body [list ".param rf_scale=0" ".options klu" ".save v(ifp) v(ifn)" ".control"]
     foreach code {15 16 17} {
         lappend body "alterparam code=$code" reset [transient $offsetStop] "let vif = v(ifp) - v(ifn)" \
@@ -283,26 +289,31 @@ proc ::model::offsets {folder} {
         $body {offset_15.txt offset_16.txt offset_17.txt}
     set readings {}
     foreach code {15 16 17} {
-        lassign [measure::read_wave [file join $folder offset_$code.txt]] times values
-        lassign [measure::last_span $times $values $span] spanTimes spanValues
-        lappend readings [expr {[measure::integral $spanTimes $spanValues] / $span}]
+        lappend readings [offset_mean {*}[measure::read_wave [file join $folder offset_$code.txt]]]
     }
     lassign $readings above middle below
     return [dict create off0 $middle step [expr {0.5 * ($above - $below)}]]
 }
 
 # The whole circuit at -40 dBm, for the gain that the model is compared with.
-proc ::model::transistor_gain {folder} {
+# The LO follows the channel, so the IF stays at 10 MHz.
+proc ::model::transistor_gain {folder {frequency ""}} {
     variable rfHz
     variable loHz
     variable gainDbm
     variable stopTime
-    set body [list ".options klu" ".save v(ifp) v(ifn)" ".control" [transient $stopTime] \
-                  "let vif = v(ifp) - v(ifn)" "linearize vif" "wrdata gain.txt vif" ".endc"]
-    simulate $folder transistor_gain "Whole circuit conversion gain at -40 dBm, for the model's comparison" \
-        $body gain.txt
-    lassign [measure::read_wave [file join $folder gain.txt]] times values
-    return [measure::gain_db [measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] 100e-9] $gainDbm]
+    if {$frequency eq ""} {
+        set frequency $rfHz
+    }
+    set ifHz [expr {$rfHz - $loHz}]
+    set name transistor_[format %.0f [expr {$frequency / 1e6}]]
+    set body [list ".options klu" ".save v(ifp) v(ifn)" ".control" \
+                  [format "alterparam f_rf=%.6e" $frequency] [format "alterparam f_lo=%.6e" [expr {$frequency - $ifHz}]] \
+                  reset [transient $stopTime] "let vif = v(ifp) - v(ifn)" "linearize vif" "wrdata $name.txt vif" ".endc"]
+    simulate $folder $name "Whole circuit conversion gain at -40 dBm, RF $frequency Hz, for the model's comparison" \
+        $body $name.txt
+    lassign [measure::read_wave [file join $folder $name.txt]] times values
+    return [measure::gain_db [measure::tone_amplitude $times $values $ifHz 100e-9] $gainDbm]
 }
 
 # PARAMETER FILE

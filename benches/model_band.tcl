@@ -6,20 +6,6 @@ namespace eval ::band {
     variable transistorPoints {2.400e9 2.440e9 2.4835e9}
 }
 
-# The LO follows the channel, so the IF stays at 10 MHz.
-proc ::band::transistor_gain {folder frequency} {
-    set loHz [expr {$frequency - ($model::rfHz - $model::loHz)}]
-    set name transistor_[format %.0f [expr {$frequency / 1e6}]]
-    set body [list ".options klu" ".save v(ifp) v(ifn)" ".control" \
-                  [format "alterparam f_rf=%.6e" $frequency] [format "alterparam f_lo=%.6e" $loHz] reset \
-                  [model::transient $model::stopTime] "let vif = v(ifp) - v(ifn)" "linearize vif" \
-                  "wrdata $name.txt vif" ".endc"]
-    model::simulate $folder $name "Whole circuit conversion gain at -40 dBm, RF $frequency Hz" $body $name.txt
-    lassign [measure::read_wave [file join $folder $name.txt]] times values
-    return [measure::gain_db [measure::tone_amplitude $times $values [expr {$frequency - $loHz}] 100e-9] \
-                $model::gainDbm]
-}
-
 proc ::band::main {} {
     variable modelPoints
     variable transistorPoints
@@ -33,7 +19,7 @@ proc ::band::main {} {
         lappend figures model [expr {$frequency / 1e6}] [model::model_gain $folder $frequency]
     }
     foreach frequency $transistorPoints {
-        lappend figures transistor [expr {$frequency / 1e6}] [transistor_gain $folder $frequency]
+        lappend figures transistor [expr {$frequency / 1e6}] [model::transistor_gain $folder $frequency]
     }
     return $figures
 }

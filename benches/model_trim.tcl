@@ -4,13 +4,9 @@ source [file join $here .. trim trim.tcl]
 
 # The model's IF offset at one code, averaged like a transistor reading.
 proc ::model::offset_text {folder code} {
-    variable loHz
     variable offsetStop
-    variable offsetAverage
-    set span [expr {int($offsetAverage * $loHz) / $loHz}]
-    lassign [run_model $folder offset_$code $loHz $model::rfHz {} $offsetStop $code] times values
-    lassign [measure::last_span $times $values $span] spanTimes spanValues
-    return [format %.6f [expr {1e3 * [measure::integral $spanTimes $spanValues] / $span}]]
+    lassign [run_model $folder offset_$code $model::loHz $model::rfHz {} $offsetStop $code] times values
+    return [format %.6f [expr {1e3 * [offset_mean $times $values]}]]
 }
 
 proc ::model::trim_main {} {

@@ -117,7 +117,7 @@ proc ::bench::run {commands} {
     }
 
     foreach line [concat $lines [new_errors]] {
-        if {[is_error $line]} {
+        if {[measure::is_ngspice_error $line]} {
             error "trim bench: ngspice reported \"[string trim $line]\" in batch $batch"
         }
     }
@@ -133,10 +133,6 @@ proc ::bench::new_errors {} {
     set errorOffset [tell $channel]
     close $channel
     return [split $text \n]
-}
-
-proc ::bench::is_error {line} {
-    return [measure::is_ngspice_error $line]
 }
 
 proc ::bench::stop {clean} {

@@ -217,7 +217,7 @@ test bench-error-lines {ngspice error lines are caught and a gmin warning is not
         "Warning: No circuit loaded!"
         "Warning: Dynamic gmin stepping failed"
         "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
-    } {bench::is_error $line}
+    } {measure::is_ngspice_error $line}
 } -result {1 1 1 1 1 1 0 0}
 
 # CORE SOURCE

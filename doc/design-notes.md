@@ -315,6 +315,24 @@ none of the parameters comes from that run. Run: `signoff sim signoff/drifold.to
 | ss_hot | 1.501 | 11.888 | 11.979 | 0.092 | -0.174 | 4.670 | 687.3 | 97.8 | -3.098 | 0.533 |
 | ff_cold | 0.015 | 13.746 | 13.777 | 0.032 | -0.121 | 6.282 | 644.1 | 105.5 | -4.525 | 0.526 |
 
+### Failure: the model's commutation leaked the tones into the products
+
+- Seen: a single tone through the model with c3 = 0 put 0.4 % of its IF amplitude at 5 MHz, and a
+  two-tone with c3 = -4 per V^2 read an IIP3 of -18 dBm at -40 dBm a tone against the textbook
+  +2.2 dBm, rising 10 dB for every 10 dB of input.
+- Cause: the stimulus took its waveforms from the simulator's time, which Icarus rounds to 1 fs on
+  every half step of 3.2 ps. The LO's zero crossings slid across the samples during the run and
+  modulated the commutation.
+- Fix: `model/rnm_tb.sv` computes the RF and the LO from the step count, 64 steps an LO period with
+  the samples half a step off the crossings. The leak fell to 1e-14, and the test model-iip3 reads
+  the textbook intercept within 0.1 dB.
+
+### Failure: the flow buffered every port with a delay cell
+
+- Seen: the stock flow's port buffering put sky130_fd_sc_hd__clkdlybuf4s15_1 on every decoder port.
+- Cause: buffer_ports picks its own buffer cell when none is given.
+- Fix: `flow/config.mk` passes `-buffer_cell sky130_fd_sc_hd__buf_2` in BUFFER_PORTS_ARGS.
+
 ### Norton pair (D1)
 
 The Norton error is Gdel x Zconv at 10 MHz against V_IF over V(GP,GN) of the gate-driven run 10 dB
