@@ -1,13 +1,15 @@
 # SINK
 
-# Each sink is 25 fingers of the bias reference's 2/0.5 nfet, so the mirror ratio does not
+# Each sink is built of fingers of the bias reference's 2/0.5 nfet, so the mirror ratio does not
 # depend on finger width. The two sinks stack in rows and their drain lanes run the full height.
 proc ::layout::draw_sink {} {
     load sink
 
     set width 40.0
     set center 20.0
-    set fet_w 20.04       ;# w 2 nf 25 l 0.5 as drawn by the generator
+    set fingers 25
+    set pitch 0.79
+    set fet_w [expr {20.04 - (25 - $fingers) * $pitch}] ;# w 2 l 0.5 as drawn by the generator
     set fet_h 2.88
     set row_gap 1.0
     set side_clear 1.1
@@ -26,7 +28,7 @@ proc ::layout::draw_sink {} {
 
     foreach instance {xmsn xmsp} y [list $y_n $y_p] {
         ::layout::device sky130_fd_pr__nfet_01v8 $instance [on_grid $x] [on_grid $y] \
-            w 2 l 0.5 nf 25 guard 0
+            w 2 l 0.5 nf $fingers guard 0
     }
 
     ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
@@ -49,7 +51,7 @@ proc ::layout::draw_sink {} {
 
     # SOURCES TO THE RING
     foreach y [list $y_n $y_p] {
-        strips $x $y 0.79 26 0 0.50 1.30
+        strips $x $y $pitch [expr {$fingers + 1}] 0 0.50 1.30
         rect m2 [expr {$ring_x1 + 0.07}] [expr {$y + 0.45}] [expr {$ring_x2 - 0.07}] [expr {$y + 1.35}]
         foreach ring_x [list [expr {$ring_x1 + 0.12}] [expr {$ring_x2 - 0.38}]] {
             via via1 $ring_x [expr {$y + 0.50}] [expr {$ring_x + 0.26}] [expr {$y + 1.30}]
@@ -63,8 +65,8 @@ proc ::layout::draw_sink {} {
     set sn_lane [list [expr {$center + $lane_offset - $pin_w / 2.0}] [expr {$center + $lane_offset + $pin_w / 2.0}]]
     foreach y [list $y_p $y_n] lane [list $sp_lane $sn_lane] {
         lassign $lane a b
-        strips $x $y 0.79 26 1 1.55 2.40
-        rect m2 [expr {$x + 0.03}] [expr {$y + 1.50}] [expr {$x + $fet_w - 0.03}] [expr {$y + 2.45}]
+        strips $x $y $pitch [expr {$fingers + 1}] 1 1.55 2.40
+        rect m2 [expr {min($x + 0.03, $a)}] [expr {$y + 1.50}] [expr {max($x + $fet_w - 0.03, $b)}] [expr {$y + 2.45}]
         rect m3 $a 0 $b $height
         via via2 [expr {$a + 0.05}] [expr {$y + 1.55}] [expr {$b - 0.05}] [expr {$y + 2.40}]
     }
