@@ -26,10 +26,15 @@ sim: build
 test: build
 	tclsh tests/all.tcl
 
+# The two configurations run side by side, each in its own build/signoff/NAME/, and the status is
+# the worse of the two. The core's run is short, so it gets fewer cores.
 check: build test
 	status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j 3 > build/check_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j 8 > build/check_drifold.log 2>&1 & whole=$$!; \
+	wait $$core || status=1; \
+	wait $$whole || status=1; \
+	cat build/check_core.log; echo; cat build/check_drifold.log; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # RECORDED SWEEPS

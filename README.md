@@ -108,12 +108,17 @@ Two commands do all the set-up on a fresh machine:
 - `make sim` builds the decoder netlist and the layout and runs the whole circuit at typical
   (conv_gain, power, s11, nf, p1db, stability, startup) on the extracted core, and prints each
   bench's figures.
-- `make model-band`, `make model-trim` and `make twotone` run the sweeps that are too long for CI
-  and record their results, failed runs too, in `doc/results/`.
-- `make check` builds everything from source, runs the tests in `tests/`, runs `signoff run` on
-  `signoff/drifold_core.toml` (the drawn core: DRC, LVS, extraction, its own row and its layout
-  fault) and on `signoff/drifold.toml` (every locked row), and prints `signoff/pending`. `.ci/run`
-  installs what it needs and calls it.
+- `make check` builds everything from source, runs the tests in `tests/`, runs `signoff run` side by
+  side on `signoff/drifold_core.toml` (the drawn core: DRC, LVS, extraction, its own row and its
+  layout fault) and on `signoff/drifold.toml` (every locked row and the circuit and logic faults),
+  and prints `signoff/pending`. Its status is the worse of the two runs. `.ci/run` installs what it
+  needs and calls it.
+
+The sweeps that are too long for CI record their results, failed runs too, in `doc/results/`:
+
+- `make model-trim` runs the trim search on the model and on the transistors over the 20 seeds.
+- `make model-band` compares the model with the transistors across the band at the four corners.
+- `make twotone` runs the transistor two-tone at typical beside the model's.
 
 The tools are the ones of the machine: ngspice with the SKY130 models under `$PDK_ROOT`, Magic,
 netgen and KLayout, yosys with `read_slang`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in

@@ -351,13 +351,31 @@ and the model +0.099 dBm, 0.09 dB apart against the 1 dB of R2 (`make twotone`).
 60 dB under the tones at -30 dBm, so the sweep stays in the third-order region below the clip, which
 starts near -21 dBm a tone.
 
-### Circuit fault for the model (open)
+### Circuit fault for the model (E7)
 
-The second circuit fault must be a slip in a block that stays schematic and must pull the model's
-IIP3 under -10 dBm. Every slip tried so far moves the model and the transistors together but leaves
-both above the limit, so no fault is entered and `fault_model` stays in the pending list. Each row
-is one `signoff sim signoff/drifold.toml model --corner tt` on a scratch copy with the slip, and the
-transistor two-tone is `signoff sim signoff/drifold.toml twotone --corner tt` on the same copy.
+The fault that must move a model figure is `tests/faults/sink_fingers.patch`: each sink entered in
+`netlist/sink.spice` and drawn in `layout/sink.tcl` with 5 fingers of the reference for 25. Both
+files change together, so LVS still matches and only a figure can catch it. `layout/sink.tcl` takes
+its finger count from one setting and carries the drain bars out to the fixed SP and SN lanes, so a
+sink of any finger count is drawn as designed; with 25 fingers the GDS is the same as before (a
+KLayout comparison of the two builds). The fault enters `signoff/drifold.toml` with `make layout` as
+its build and `fails = "spec:iip3"`.
+
+On a scratch copy with the patch applied, `signoff run signoff/drifold_core.toml --only drc,lvs`
+passed, and `signoff sim signoff/drifold.toml model --corner tt` read:
+
+| Run | Sink (mA) | c3 (1/V^2) | Zconv (ohm) | Model gain (dB) | Transistors (dB) | gain_error_db | Model IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| design, commit 0b726d3 | 0.5217 | -3.749 | 739.6 | 14.315 | 14.405 | 0.091 | +0.099 |
+| 5-finger sink | 0.1061 | -40.24 | 541.3 | 11.459 | 11.673 | 0.214 | -18.321 |
+
+The sinks then carry a fifth of their current, so each pair clips at a fifth of the RF current and
+the compression level falls from -18.7 to -32.4 dBm. The model follows the transistors within
+0.21 dB on gain, and its IIP3 falls 18.4 dB, well under the -10 dBm limit.
+
+Before this slip was found, nine slips in the bias and on the core's instance were tried at tt. Each
+row is one `signoff sim signoff/drifold.toml model --corner tt` on a scratch copy with the slip, and
+the transistor two-tone is `signoff sim signoff/drifold.toml twotone --corner tt` on the same copy.
 
 | Slip | SP in .op (V) | Sink (mA) | c3 (1/V^2) | Model IIP3 (dBm) | Transistor IIP3 (dBm) |
 |---|---|---|---|---|---|
@@ -373,14 +391,14 @@ transistor two-tone is `signoff sim signoff/drifold.toml twotone --corner tt` on
 | NBS and NBD swapped on XCORE, drifold.spice | not read | 1.538 | -2.36 | 2.06 | not run |
 
 "Not read" means the run was stopped once c3 was known, because c3 alone sets the model's intercept
-below the clip. A longer XRRS lifts SP and takes the switches toward triode on the IF swing, which
-is the mechanism of the plan. The largest effect is near three times the length, where the margin
-is gone, and it is only 5 to 6 dB. Beyond that XMPV runs out of headroom, so VLOCM and SP stop
-rising, and the switches sit deeper in triode, where they behave as resistors and the cubic term
-falls again. Swapping neighbouring bias ports on the core's instance changes the gain (by -11 dB
-for the sinks on the DAC's reference) but not the intercept, which the model follows with a gain
-error of 0.0002 dB. The two-tone agrees with the model within 0.8 dB under the slip, so the model does
-follow the quad's triode (R2). We do not weaken the design to make a slip fail.
+below the clip. A longer XRRS lifts SP and takes the switches toward triode on the IF swing. The
+largest effect is near three times the length, where the margin is gone, and it is only 5 to 6 dB.
+Beyond that XMPV runs out of headroom, so VLOCM and SP stop rising, and the switches sit deeper in
+triode, where they behave as resistors and the cubic term falls again. Swapping neighbouring bias
+ports on the core's instance changes the gain (by -11 dB for the sinks on the DAC's reference) but
+not the intercept. The two-tone agrees with the model within 0.8 dB under the XRRS slip, so the
+model does follow the quad's triode (R2). A slip that starves the sinks is the one that moves the
+clip, which is why the sink's finger count was chosen.
 
 ## Decoder
 
