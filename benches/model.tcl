@@ -19,6 +19,41 @@ namespace eval ::model {
     variable toneLowHz 2.440e9
     variable toneHighHz 2.445e9
     variable gainDbm -40.0
+    variable fileNames {zconv_ohm zconv fp_hz fp c3_per_v2 c3 isink_a isink off0_v off0 step_v step}
+}
+
+# PHYSICAL RANGE
+# A parameter outside its bound is not a reading of this circuit, so the bench stops
+# before it prints a figure. Each bound holds for any corner.
+namespace eval ::model {
+    variable thermalVolts [expr {1.380649e-23 * 233.15 / 1.602176634e-19}] ;# kT/q at -40 C
+
+    # IF load a side, 1 kohm (0.82 kohm at passives low and -40 C, 1.17 kohm at passives
+    # high and 85 C), beside 5 kohm of the bench's 10 kohm
+    variable sideLoadLow [expr {1.0 / (1.0 / 820.0 + 1.0 / 5e3)}]
+    variable sideLoadHigh [expr {1.0 / (1.0 / 1170.0 + 1.0 / 5e3)}]
+
+    # A sink is whole fingers of the 20 uA reference diode, less a quarter for the copy at the corners.
+    variable isinkLow 15e-6
+    # A sink's DC leaves through its side's IF load, which cannot drop more than 1.98 V across 0.82 kohm.
+    variable isinkHigh [expr {1.98 / 820.0}]
+    # The nfet alone at gm/Id of at least 1/Vov, with Vov under 1.6 V because its gate sits at
+    # its own drain, on a side's 0.8 mA of the tail. Gdel is over the differential gate voltage,
+    # so it is half of a side's gm.
+    variable gdelLow [expr {0.8e-3 / 1.6 / 2.0}]
+    # Both fets of a side at the weak-inversion limit of gm/Id, q/kT at -40 C, on the same 0.8 mA.
+    variable gdelHigh [expr {2.0 * 0.8e-3 / $thermalVolts / 2.0}]
+    # Lossless commutation into the highest load, 2 x (2/pi) x Reff.
+    variable zconvHigh [expr {2.0 * 2.0 / acos(-1.0) * $sideLoadHigh}]
+    # A tenth of the least commutated load. A quad that hands on less of the current at SP and SN
+    # is not switching it, and most of it returns through cc.
+    variable zconvLow [expr {0.1 * 2.0 * 2.0 / acos(-1.0) * $sideLoadLow}]
+    # |c3| v^2 at the compression run's gate level. Past 4/9 the fundamental of g v (1 + c3 v^2)
+    # falls as v rises, so the cubic no longer describes a compressing stage.
+    variable cubicHigh [expr {4.0 / 9.0}]
+    # The parameters' own errors (A_match against the running gate, the Norton pair) come to
+    # under 0.5 dB. At 3 dB apart the model describes another circuit than the one that ran.
+    variable gainErrorHigh 3.0
 }
 
 proc ::model::setting {name} {
@@ -185,12 +220,8 @@ proc ::model::small_signal {folder} {
         ".endc"]
     set text [simulate $folder small_signal "Model parameters from .op and .ac: A_match, Gdel and the sink current" \
                   $body {a_match.txt gdel.txt}]
-    set isink [echoed $text isink]
-    if {!($isink > 0)} {
-        error "model bench: the sink current reads $isink A"
-    }
     return [dict create a_match [read_table [file join $folder a_match.txt]] \
-                gdel [read_table [file join $folder gdel.txt]] isink $isink \
+                gdel [read_table [file join $folder gdel.txt]] isink [echoed $text isink] \
                 sp_dc [echoed $text sp_dc] sn_dc [echoed $text sn_dc]]
 }
 
@@ -319,6 +350,7 @@ proc ::model::transistor_gain {folder {frequency ""}} {
 # PARAMETER FILE
 
 proc ::model::write_params {path parameters} {
+    variable fileNames
     set lines [list "# Drifold model parameters, written by benches/model.tcl from its block runs" \
                    [format "# corner %s, seed %s" [setting SIGNOFF_CORNER] \
                         [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]]]
@@ -328,12 +360,136 @@ proc ::model::write_params {path parameters} {
     foreach {frequency value} [dict get $parameters gdel] {
         lappend lines [format "gdel %.6e %.9e" $frequency $value]
     }
-    foreach {name key} {zconv_ohm zconv fp_hz fp c3_per_v2 c3 isink_a isink off0_v off0 step_v step} {
+    foreach {name key} $fileNames {
         lappend lines [format "%s %.9e" $name [dict get $parameters $key]]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# The parameters of a file as the bench's dict, tables as frequency and value pairs.
+proc ::model::read_params {path} {
+    variable fileNames
+    if {![file isfile $path] || ![file readable $path]} {
+        error "model bench: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set parameters [dict create a_match {} gdel {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string match #* [lindex $fields 0]]} continue
+        set name [lindex $fields 0]
+        set numbers [lrange $fields 1 end]
+        set table [expr {$name in {a_match gdel}}]
+        if {$table} {
+            set key $name
+        } elseif {[dict exists $fileNames $name]} {
+            set key [dict get $fileNames $name]
+        } else {
+            error "model bench: $path line $number holds an unknown parameter: \"$line\""
+        }
+        if {[llength $numbers] != ($table ? 2 : 1)} {
+            error "model bench: $path line $number is garbled: \"$line\""
+        }
+        foreach value $numbers {
+            if {![measure::is_number $value]} {
+                error "model bench: $path line $number is garbled: \"$line\""
+            }
+        }
+        if {$table} {
+            dict lappend parameters $key {*}$numbers
+        } else {
+            dict set parameters $key [lindex $numbers 0]
+        }
+    }
+    return $parameters
+}
+
+# RANGE CHECKS
+
+proc ::model::bounded {name value unit low high} {
+    if {![measure::is_number $value]} {
+        error "model bench: $name reads \"$value\", which is not a number"
+    }
+    if {$low ne "" && !($value >= $low)} {
+        error [format "model bench: %s = %.4g %s, below its lower bound of %.4g %s" $name $value $unit $low $unit]
+    }
+    if {$high ne "" && !($value <= $high)} {
+        error [format "model bench: %s = %.4g %s, above its upper bound of %.4g %s" $name $value $unit $high $unit]
+    }
+}
+
+# The bench checks the sink current and Gdel as soon as they are read, because the
+# compression run's level is set from them.
+proc ::model::check_parameters {parameters {keys {isink gdel zconv c3}}} {
+    variable rfHz
+    variable clipFraction
+    variable isinkLow
+    variable isinkHigh
+    variable gdelLow
+    variable gdelHigh
+    variable zconvLow
+    variable zconvHigh
+    variable cubicHigh
+    set needed $keys
+    if {"c3" in $keys} {
+        lappend needed isink gdel
+    }
+    foreach key [lsort -unique $needed] {
+        if {![dict exists $parameters $key]} {
+            error "model bench: the parameters hold no $key"
+        }
+    }
+    if {"isink" in $keys} {
+        bounded isink [dict get $parameters isink] A $isinkLow $isinkHigh
+    }
+    if {"gdel" in $keys} {
+        set rows [dict get $parameters gdel]
+        if {[llength $rows] == 0 || [llength $rows] % 2} {
+            error "model bench: the gdel table is empty or garbled"
+        }
+        foreach {frequency value} $rows {
+            bounded [format "gdel at %.4f GHz" [expr {$frequency / 1e9}]] $value S $gdelLow $gdelHigh
+        }
+    }
+    if {"zconv" in $keys} {
+        bounded zconv [dict get $parameters zconv] ohm $zconvLow $zconvHigh
+    }
+    if {"c3" ni $keys} {
+        return
+    }
+
+    set isink [dict get $parameters isink]
+    set rows [dict get $parameters gdel]
+    set c3 [dict get $parameters c3]
+    bounded c3 $c3 /V^2 "" ""
+    if {!($c3 < 0)} {
+        error [format "model bench: c3 = %.4g /V^2, not below its bound of 0, so the stage does not compress" $c3]
+    }
+    set gate [expr {$clipFraction * $isink / [table_value $rows $rfHz]}]
+    set cubic [expr {abs($c3) * $gate * $gate}]
+    if {!($cubic <= $cubicHigh)} {
+        error [format "model bench: c3 = %.4g /V^2 gives |c3| v^2 = %.4g at the compression run's %.4g V, above its bound of %.4g" \
+                   $c3 $cubic $gate $cubicHigh]
+    }
+}
+
+# The model's gain against the transistors', in dB, returned as the magnitude of the difference.
+proc ::model::check_gain {modelGain transistorGain} {
+    variable gainErrorHigh
+    bounded "model gain" $modelGain dB "" ""
+    bounded "transistor gain" $transistorGain dB "" ""
+    set difference [expr {abs($modelGain - $transistorGain)}]
+    if {!($difference <= $gainErrorHigh)} {
+        error [format "model bench: model gain %.3f dB against %.3f dB on transistors, %.3f dB apart, above its bound of %.4g dB" \
+                   $modelGain $transistorGain $difference $gainErrorHigh]
+    }
+    return $difference
 }
 
 # MODEL RUNS
@@ -401,11 +557,13 @@ proc ::model::model_iip3 {folder} {
 
 proc ::model::parameters {folder} {
     set small [small_signal $folder]
+    check_parameters $small {isink gdel}
     set injected [injection $folder]
     set compressed [compression $folder $small]
     set offset [offsets $folder]
     set parameters [dict merge $small $injected $compressed $offset]
     write_params [file join $folder model.params] $parameters
+    check_parameters $parameters
     return $parameters
 }
 
@@ -419,12 +577,13 @@ proc ::model::main {} {
     set modelGain [model_gain $folder]
     lassign [model_iip3 $folder] iip3 levels
     set transistorGain [transistor_gain $folder]
+    set gainError [check_gain $modelGain $transistorGain]
 
     # Norton pair check: the gate-driven core against Gdel x Zconv at 10 MHz
     set norton [expr {[table_value [dict get $parameters gdel] $rfHz] * [dict get $parameters zconv_10mhz]}]
     set nortonError [expr {20.0 * log10($norton / [dict get $parameters core_gain])}]
 
-    return [list $iip3 $modelGain $transistorGain $nortonError [dict merge $parameters $levels]]
+    return [list $iip3 $gainError $modelGain $transistorGain $nortonError [dict merge $parameters $levels]]
 }
 
 # The tests source this file for its procedures.
@@ -435,9 +594,9 @@ if {[catch {model::main} figures]} {
     puts stderr $figures
     exit 1
 }
-lassign $figures iip3 modelGain transistorGain nortonError parameters
+lassign $figures iip3 gainError modelGain transistorGain nortonError parameters
 puts [format "iip3_dbm = %.3f" $iip3]
-puts [format "gain_error_db = %.4f" [expr {abs($modelGain - $transistorGain)}]]
+puts [format "gain_error_db = %.4f" $gainError]
 puts [format "model_gain_db = %.4f" $modelGain]
 puts [format "transistor_gain_db = %.4f" $transistorGain]
 puts [format "norton_error_db = %.4f" $nortonError]

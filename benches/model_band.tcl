@@ -16,10 +16,13 @@ proc ::band::main {} {
 
     set figures {}
     foreach frequency $modelPoints {
-        lappend figures model [expr {$frequency / 1e6}] [model::model_gain $folder $frequency]
+        set gains($frequency) [model::model_gain $folder $frequency]
+        lappend figures model [expr {$frequency / 1e6}] $gains($frequency)
     }
     foreach frequency $transistorPoints {
-        lappend figures transistor [expr {$frequency / 1e6}] [model::transistor_gain $folder $frequency]
+        set gain [model::transistor_gain $folder $frequency]
+        model::check_gain $gains($frequency) $gain
+        lappend figures transistor [expr {$frequency / 1e6}] $gain
     }
     return $figures
 }
