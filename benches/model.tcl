@@ -7,7 +7,12 @@ namespace eval ::model {
     variable rfHz 2.44e9
     variable poleHz 2.47e9       ;# second injected tone, 40 MHz IF, for the IF pole
     variable injectAmps 20e-6
-    variable stopTime 250e-9
+    variable readSpan 100e-9     ;# one IF period, over which every tone is read
+    # Every transient settles for 20 ns before its reading. The IF pole and the self-bias
+    # loop (crossing near 12 MHz) are fast, and an LO that starts at zero kicks its 2.4 pF
+    # and 10 kohm coupling by only 0.3 % of its swing. What still settles after 20 ns moves
+    # iip3_dbm and gain_error_db by under 0.05 dB at every corner.
+    variable stopTime 120e-9
     variable offsetStop 30e-9
     variable offsetAverage 20e-9 ;# rounded down to whole LO periods
     variable bandStart 2.39e9
@@ -236,6 +241,7 @@ proc ::model::injection {folder} {
     variable loHz
     variable injectAmps
     variable stopTime
+    variable readSpan
     set body [list \
         ".param rf_scale=0" \
         ".options klu" \
@@ -254,8 +260,8 @@ proc ::model::injection {folder} {
     simulate $folder injection "Model parameters: Zconv and the IF pole from currents into SP and SN, LO on" \
         $body injection.txt
     lassign [measure::read_wave [file join $folder injection.txt]] times values
-    set near [expr {[measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] 100e-9] / $injectAmps}]
-    set far [expr {[measure::tone_amplitude $times $values [expr {$poleHz - $loHz}] 100e-9] / $injectAmps}]
+    set near [expr {[measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] $readSpan] / $injectAmps}]
+    set far [expr {[measure::tone_amplitude $times $values [expr {$poleHz - $loHz}] $readSpan] / $injectAmps}]
     lassign [measure::one_pole [expr {$rfHz - $loHz}] $near [expr {$poleHz - $loHz}] $far] zconv pole
     return [dict create zconv $zconv fp $pole zconv_10mhz $near]
 }
@@ -268,6 +274,7 @@ proc ::model::compression {folder small} {
     variable clipFraction
     variable smallBelow
     variable stopTime
+    variable readSpan
     set gate [expr {$clipFraction * [dict get $small isink] / [table_value [dict get $small gdel] $rfHz]}]
     set largeDbm [measure::source_dbm [expr {$gate / [table_value [dict get $small a_match] $rfHz]}]]
     set levels [list small [expr {$largeDbm - $smallBelow}] large $largeDbm]
@@ -285,9 +292,9 @@ proc ::model::compression {folder small} {
     set gates {}
     foreach name {small large} {
         lassign [measure::read_wave [file join $folder if_$name.txt]] times values
-        set output [measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] 100e-9]
+        set output [measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] $readSpan]
         lassign [measure::read_wave [file join $folder gate_$name.txt]] times values
-        set input [measure::tone_amplitude $times $values $rfHz 100e-9]
+        set input [measure::tone_amplitude $times $values $rfHz $readSpan]
         lappend gates $input
         lappend gains [expr {$output / $input}]
     }
@@ -333,6 +340,7 @@ proc ::model::transistor_gain {folder {frequency ""}} {
     variable loHz
     variable gainDbm
     variable stopTime
+    variable readSpan
     if {$frequency eq ""} {
         set frequency $rfHz
     }
@@ -344,7 +352,7 @@ proc ::model::transistor_gain {folder {frequency ""}} {
     simulate $folder $name "Whole circuit conversion gain at -40 dBm, RF $frequency Hz, for the model's comparison" \
         $body $name.txt
     lassign [measure::read_wave [file join $folder $name.txt]] times values
-    return [measure::gain_db [measure::tone_amplitude $times $values $ifHz 100e-9] $gainDbm]
+    return [measure::gain_db [measure::tone_amplitude $times $values $ifHz $readSpan] $gainDbm]
 }
 
 # PARAMETER FILE
@@ -528,6 +536,7 @@ proc ::model::model_gain {folder {frequency ""}} {
     variable loHz
     variable gainDbm
     variable stopTime
+    variable readSpan
     if {$frequency eq ""} {
         set frequency $rfHz
     }
@@ -535,7 +544,7 @@ proc ::model::model_gain {folder {frequency ""}} {
     set amplitude [measure::source_amplitude $gainDbm]
     lassign [run_model $folder gain_model [expr {$frequency - $ifHz}] $frequency [list $frequency $amplitude] \
                  $stopTime] times values
-    return [measure::gain_db [measure::tone_amplitude $times $values $ifHz 100e-9] $gainDbm]
+    return [measure::gain_db [measure::tone_amplitude $times $values $ifHz $readSpan] $gainDbm]
 }
 
 proc ::model::model_iip3 {folder} {
