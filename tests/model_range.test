@@ -64,6 +64,19 @@ test range-healthy-corners {the healthy design passes at every corner} -body {
     set results
 } -result {tt passed ss_cold passed ss_hot passed ff_cold passed}
 
+test range-sink-fingers-corners {the 5-finger sink fault passes at every corner} -body {
+    set results {}
+    foreach {corner isink gdel zconv c3} {
+        tt      0.1061e-3 5.379e-3 540.6 -41.13
+        ss_cold 0.1044e-3 5.832e-3 616.2 -51.41
+        ss_hot  0.1096e-3 4.670e-3 488.7 -47.18
+        ff_cold 0.1065e-3 6.282e-3 472.8 -46.53
+    } {
+        lappend results $corner [check [dict create isink $isink gdel [list 2.44e9 $gdel] zconv $zconv c3 $c3]]
+    }
+    set results
+} -result {tt passed ss_cold passed ss_hot passed ff_cold passed}
+
 # EACH BOUND
 
 test range-isink-low {a sink current under one reference finger fails} -body {
@@ -148,9 +161,9 @@ test range-file-unknown {an unknown name in a parameter file fails} -body {
 
 # GAIN AGAINST TRANSISTORS
 
-test range-gain-fault {the 5-finger sink fault's gains pass} -body {
-    format %.3f [model::check_gain 11.459 11.673]
-} -result 0.214
+test range-gain-fault {the 5-finger sink fault's gains pass at tt and ss_cold} -body {
+    list [format %.3f [model::check_gain 11.447 11.659]] [format %.3f [model::check_gain 13.636 13.893]]
+} -result {0.212 0.257}
 
 test range-gain-high {a model 4 dB over the transistors fails} -body {
     model::check_gain 18.405 14.405
