@@ -7,7 +7,7 @@ Drifold input 1 dB compression, a -40 dBm reference and two levels that bracket 
 
 * The post script interpolates compression between the two upper levels.
 .control
-foreach level -40 -12 -6
+foreach level -40 -14 -10
   alterparam rf_dbm=$level
   reset
   tran 50p 250n 0 20p
