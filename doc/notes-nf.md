@@ -119,8 +119,8 @@ capacitance than the extraction that the match was tuned on.
 
 The model's Norton error is now -0.29 dB at tt, -0.36 dB at ss_cold, -0.27 dB at ss_hot and
 -0.19 dB at ff_cold (-0.18 dB at tt before), so it no longer holds the 0.2 dB that D1 asks for at
-tt. The model's gain error stays at 0.19 dB or less, because A_match moves with it. We have not
-looked into why the Norton pair parts further behind the larger source impedance at the gates.
+tt. The model's gain error stays at 0.19 dB or less. We have not looked into why the Norton pair
+parts further behind the larger source impedance at the gates.
 
 ### Benches and faults touched
 
