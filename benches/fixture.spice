@@ -11,8 +11,10 @@ IREF VDD IREF DC {iref} PWL(0 {iref*(1-startup)} 1u {iref})
 * RF SOURCE
 VRFP RFSP 0 DC 0 AC 0.5 SIN(0 {rf_emf/2} {f_rf})
 VRFN RFSN 0 DC 0 AC 0.5 180 SIN(0 {-rf_emf/2} {f_rf})
-RRFP RFSP RFP 50 temp=16.85 $ the source's noise at 290 K
-RRFN RFSN RFN 50 temp=16.85
+* ngspice gives a resistor with temp=T the noise of T + 300.15 K at every circuit temperature, so
+* -10.15 puts the source's noise at the 290 K of the noise figure's definition.
+RRFP RFSP RFP 50 temp=-10.15
+RRFN RFSN RFN 50 temp=-10.15
 
 * LO SOURCE
 VLOP LOSP 0 SIN(0 {lo_emf/2} {f_lo})
