@@ -251,13 +251,18 @@ proc ::model::injection {folder} {
         [format "IINJN 0 xdut.xcore.sn DC 0 SIN(0 %g %g)" [expr {-$injectAmps}] $rfHz] \
         [format "IPOLEP 0 xdut.xcore.sp DC 0 SIN(0 %g %g)" $injectAmps $poleHz] \
         [format "IPOLEN 0 xdut.xcore.sn DC 0 SIN(0 %g %g)" [expr {-$injectAmps}] $poleHz] \
+        "* GATES AT RF GROUND" \
+        "* Gdel is the current per volt at the gates, so its load is taken with the gate voltage held." \
+        "* Through Cgd the injected current would otherwise move the gates across the match's 200 ohm." \
+        "CGHP xdut.gp 0 1u" \
+        "CGHN xdut.gn 0 1u" \
         ".control" \
         [transient $stopTime] \
         "let vif = v(ifp) - v(ifn)" \
         "linearize vif" \
         "wrdata injection.txt vif" \
         ".endc"]
-    simulate $folder injection "Model parameters: Zconv and the IF pole from currents into SP and SN, LO on" \
+    simulate $folder injection "Model parameters: Zconv and the IF pole from currents into SP and SN, LO on, gates held" \
         $body injection.txt
     lassign [measure::read_wave [file join $folder injection.txt]] times values
     set near [expr {[measure::tone_amplitude $times $values [expr {$rfHz - $loHz}] $readSpan] / $injectAmps}]
