@@ -18,7 +18,7 @@ proc ::layout::cc_rect {mirror layer x1 y1 x2 y2} {
 }
 
 # ONE SIDE
-# Top plates (the gm output) meet on met4 below the units, bottom plates (the quad side) on met3 above.
+# Top plates (the gm output) meet on met4 below the units, bottom plates (the quad side) form one met3 plate.
 proc ::layout::cc_side {mirror cap net_x net_s} {
     variable cc_height
     set centre_x 38.52
@@ -44,7 +44,11 @@ proc ::layout::cc_side {mirror cap net_x net_s} {
     cc_rect $mirror via3 5.2 0.6 5.8 1.2
 
     # BOTTOM PLATES
-    set strap [cc_box $mirror 1.0 19.3 76.04 $cc_height]
+    # The four bottom plates are painted into one, so no strap is needed. Each strap or gap edge on
+    # SP adds to the switches' common-source capacitance, which raises their offset.
+    rect metal3 {*}$area
+    set plate_top [lindex $area 3]
+    set strap [cc_box $mirror 1.0 [expr {$plate_top - 0.5}] 76.04 $plate_top]
     pin $net_s metal3 {*}$strap
     set pin_x [cc_box $mirror 4.75 0 6.25 1.8]
     pin $net_x metal3 {*}$pin_x

@@ -55,12 +55,12 @@ proc ::layout::core::draw {blocks} {
     }
 
     # SP AND SN INTO THE COLUMN
-    # The sink's drain lanes run its full height, so a short metal3 bridge from each cc strap is enough.
-    set cc_top [expr {[lindex [dict get $origin cc] 1] + [lindex [dict get $blocks cc outline] 3]}]
+    # The sink's drain lanes run its full height, so a short metal3 bridge from each cc plate is enough.
     foreach net {SP SN} {
         lassign [pin_at $blocks sink $net] layer x1 y1 x2 y2
-        ::layout::rect m3 $x1 [expr {$cc_top - 1.0}] $x2 [expr {[lindex [dict get $origin sink] 1] + 1.0}]
-        name_net $net metal3 $x1 [expr {$cc_top - 1.0}] $x2 $cc_top 0
+        lassign [pin_at $blocks cc $net] layer px1 plate_y1 px2 plate_y2
+        ::layout::rect m3 $x1 $plate_y1 $x2 [expr {[lindex [dict get $origin sink] 1] + 1.0}]
+        name_net $net metal3 $x1 $plate_y1 $x2 $plate_y2 0
     }
 
     # FEEDBACK TIES AND LOWER PINS

@@ -5,9 +5,11 @@ proc ::layout::draw_quad {} {
 
     set width 40.0
     set center 20.0
-    set fet_w 5.09        ;# w 4 nf 10 l 0.15 as drawn by the generator
+    set length 0.3
+    set pitch 0.59        ;# finger pitch at that length
+    set fet_w 6.19        ;# w 4 nf 10 as drawn by the generator
     set fet_h 4.88
-    set dummy_w 1.25
+    set dummy_w 1.47
     set dummy_gap 0.34
     set middle_gap 1.0
     set row_gap 1.15
@@ -32,13 +34,13 @@ proc ::layout::draw_quad {} {
             xm1 $x_left $y_high xm3 $x_right $y_high \
             xm2 $x_left $y_low xm4 $x_right $y_low] {
         ::layout::device sky130_fd_pr__nfet_01v8 $instance [on_grid $x] [on_grid $y] \
-            w 4 l 0.15 nf 10 guard 0
+            w 4 l $length nf 10 guard 0
     }
     set index 0
     foreach y [list $y_high $y_low] {
         foreach x [list $x_dummy_l $x_dummy_r] {
             ::layout::device sky130_fd_pr__nfet_01v8 xdummy$index [on_grid $x] [on_grid $y] \
-                w 4 l 0.15 nf 2 guard 0
+                w 4 l $length nf 2 guard 0
             incr index
         }
     }
@@ -55,8 +57,8 @@ proc ::layout::draw_quad {} {
     # Sources on the lower half of each finger, drains on the upper half.
     foreach y [list $y_high $y_low] {
         foreach x [list $x_left $x_right] {
-            strips $x $y 0.48 11 0 0.60 2.20
-            strips $x $y 0.48 11 1 2.68 4.28
+            strips $x $y $pitch 11 0 0.60 2.20
+            strips $x $y $pitch 11 1 2.68 4.28
             rect m2 [expr {$x + 0.03}] [expr {$y + 0.55}] [expr {$x + $fet_w - 0.03}] [expr {$y + 2.25}]
             rect m2 [expr {$x + 0.03}] [expr {$y + 2.63}] [expr {$x + $fet_w - 0.03}] [expr {$y + 4.33}]
         }
@@ -66,7 +68,7 @@ proc ::layout::draw_quad {} {
     # Fingers are contacted at alternate ends, so each row gets a bar at both ends, joined in
     # the middle gap. The two inner bars carry LGP and LGN as a pair across the quad.
     set gate_x1 [expr {$x_left + 0.19}]
-    set gate_x2 [expr {$x_right + 4.90}]
+    set gate_x2 [expr {$x_right + $fet_w - 0.19}]
     foreach y [list $y_high $y_low] {
         rect m1 $gate_x1 [expr {$y - 0.22}] $gate_x2 [expr {$y + 0.28}]
         rect m1 $gate_x1 [expr {$y + 4.60}] $gate_x2 [expr {$y + 5.10}]
@@ -88,13 +90,14 @@ proc ::layout::draw_quad {} {
     # LANES
     # Three metal3 lanes run over each column. SP and SN drop to the bottom edge and the drains
     # rise to the IF bars above the ring, so source and IF metal meet only where a lane crosses
-    # a bar of the other row.
+    # a bar of the other row. The source lanes stay over the sink's drain lanes.
+    set source_offset 3.045
     set lane_outer_l [list [expr {$x_left + 0.2}] [expr {$x_left + 1.2}]]
-    set lane_mid_l [list [expr {$x_left + 1.945}] [expr {$x_left + 3.145}]]
-    set lane_inner_l [list [expr {$x_left + 3.89}] [expr {$x_left + 4.89}]]
+    set lane_mid_l [list [expr {$center - $source_offset - 0.6}] [expr {$center - $source_offset + 0.6}]]
+    set lane_inner_l [list [expr {$x_left + $fet_w - 1.2}] [expr {$x_left + $fet_w - 0.2}]]
     set lane_inner_r [list [expr {$x_right + 0.2}] [expr {$x_right + 1.2}]]
-    set lane_mid_r [list [expr {$x_right + 1.945}] [expr {$x_right + 3.145}]]
-    set lane_outer_r [list [expr {$x_right + 3.89}] [expr {$x_right + 4.89}]]
+    set lane_mid_r [list [expr {$center + $source_offset - 0.6}] [expr {$center + $source_offset + 0.6}]]
+    set lane_outer_r [list [expr {$x_right + $fet_w - 1.2}] [expr {$x_right + $fet_w - 0.2}]]
 
     set ifp_y1 [expr {$ring_y2 + 0.6}]
     set ifp_y2 [expr {$ifp_y1 + 1.0}]

@@ -28,7 +28,7 @@ XCPT PBT VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * LO COMMON MODE
 * The replica switch runs at the quad's zero-crossing current density and stands on 0.35 V, where SP and SN should sit.
 XMPV VLOCM PBT VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=0.35 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08 $ 25 uA
-XMNR VLOCM VLOCM VRS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one quad finger at 0.25 mA per 40 um
+XMNR VLOCM VLOCM VRS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one quad finger at 0.25 mA per 40 um
 XRRS VRS VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ 14 kohm, 0.35 V
 XCLM VLOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
