@@ -173,6 +173,166 @@ The held voltage follows the resistor corner, because the held current is fixed.
 stays below 1 uA by four decades or more, also at the crossings (0.74 to 1.12 V held). The s11 and
 nf benches print V(LGP,LGN) only, since device currents cannot be probed on the extracted core.
 
+## Noise figure (stretch row at ss_hot)
+
+The DSB noise figure is an estimate from .noise at the two held switching states (`benches/nf.sp`),
+not a periodic noise result. On the extracted core it read 14.71 dB at ss_hot against the 14 dB of
+the stretch row, with 12.65 dB at tt, 10.83 dB at ss_cold and 11.71 dB at ff_cold. We broke the
+output noise down by block, found that the stages after the gates make most of it, and raised the
+termination from 100 to 200 ohm a side behind a retuned L-section. The first recorded attempt meets
+the row with 12.30 dB at ss_hot and keeps every binding row, so no second or third attempt was made.
+
+### Where the noise comes from
+
+The breakdown is the nf deck of each corner with `noise v(ifp,ifn) vrfp lin 1 2.44g 2.44g 1`, whose
+last argument makes ngspice keep the output noise of every device. The shares below are the mean
+of the two held states, which agree within 0.1 points. Devices of the extracted core are renumbered,
+so each was put in its block by its gate net (GP and GN for the gm nfets, the pfet gate nets for the
+gm pfets, PBT for the tail, NBS for the sinks, LGP and LGN for the quad), the core's res_high_po_5p73
+as the load and its res_high_po_0p35 as the gm bias resistors. Every other core device is counted as
+the DAC. The shares add up to the total output noise within 1e-5.
+
+Share of the output noise at 2.44 GHz in percent, extracted core unless marked:
+
+| Block | tt | ss_cold | ss_hot | ff_cold | ss_hot, schematic | ss_hot, 200 ohm match |
+|---|---|---|---|---|---|---|
+| Source (2 x 50 ohm) | 7.3 | 11.1 | 4.6 | 9.1 | 5.2 | 7.9 |
+| Termination | 7.8 | 8.5 | 6.4 | 8.6 | 7.3 | 9.8 |
+| Match inductor loss | 0.7 | 0.9 | 0.6 | 0.7 | 0.6 | 1.4 |
+| gm nfets | 22.7 | 22.0 | 23.2 | 23.9 | 25.8 | 21.0 |
+| gm pfets | 19.2 | 17.5 | 17.6 | 20.5 | 19.8 | 15.9 |
+| Tail | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| gm bias resistors | 0.3 | 0.3 | 0.3 | 0.3 | 0.4 | 0.5 |
+| Sinks | 26.5 | 26.5 | 27.4 | 25.3 | 29.1 | 24.9 |
+| Quad | 8.3 | 7.6 | 11.4 | 5.0 | 4.0 | 10.8 |
+| Load | 4.3 | 3.4 | 5.4 | 4.2 | 4.9 | 5.0 |
+| DAC | 1.9 | 1.5 | 2.0 | 1.5 | 1.9 | 1.8 |
+| Bias and decoder | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| Bench IF load (10 kohm) | 0.8 | 0.8 | 1.0 | 0.7 | 0.9 | 0.9 |
+| F_held (output noise over the source's at 290 K) | 14.9 | 9.8 | 24.0 | 12.0 | 21.0 | 13.8 |
+
+The first five columns are commit 0b726d3, the last is commit 9d9cb86.
+
+- Everything behind the gates (gm, sinks, quad, load, DAC) makes 87 % of the output noise at ss_hot,
+  and the termination only 6.4 %. The termination adds 0.8 to 1.4 times the source's share over the
+  corners, as a matched shunt termination does, and that ratio does not fall with a larger resistor.
+- The sinks are the largest single block. Their noise current enters SP and SN directly, beside the
+  RF current that cc delivers, while their gm carries no signal. In the held state at ss_hot on the
+  schematic each sink has 4.3 mS at 0.58 mA and a VDsat of 0.22 V, against 10.6 mS for an inverter.
+- The tail and the bias reach the IF as common mode only and give nothing differential.
+- The quad gives 11.4 % extracted against 4.0 % on the schematic at ss_hot. The extraction adds
+  about 170 fF at each of SP and SN (E6), through which the switches' own noise reaches the IF, so
+  less capacitance there should lower the noise too.
+- The fixture's source resistors carried `temp=16.85` for 290 K, but ngspice 45 as installed gives a
+  resistor the noise of (temp + 300.15) K at every circuit temperature: 50 ohm with temp=0, -10.15
+  and 100 read 300.15, 290.00 and 400.15 K in a two-resistor deck. The source read 317 K, and F_held
+  0.09 high. The fixture now sets temp=-10.15, and the NF at the four corners fell by 0.02 to
+  0.04 dB (10.394, 8.805, 12.270 and 9.485 dB at tt, ss_cold, ss_hot and ff_cold on commit 136db6d
+  with the fixture mended, `signoff sim signoff/drifold.toml nf --corner C`).
+
+### Choice of the first attempt
+
+Once the termination is matched, the power delivered to the gates grows with its resistance, so
+doubling it halves every contribution behind the gates relative to the source, while the
+termination's own share stays near the source's. From the ss_hot column, F_held should fall from 24
+to about 13.3, or 2.6 dB. The change is in the match alone, which is a schematic block with board
+inductors, so no layout, LVS or other block is touched. A quieter sink needs a new reference
+geometry in the bias, the sink's netlist and layout together, and the planted sink fault
+regenerated, and from the table even a silent sink is worth only 1.4 dB at ss_hot. More inverter
+current needs a wider tail and gm stack in the layout and takes headroom from the tail. Both were
+kept for later attempts. The cost of the match change is gain above 15 dB, which takes IIP3 down dB
+for dB, and a higher Q in the L-section (1.7 against 1.0).
+
+### Attempt 1: 200 ohm termination (commit 9d9cb86)
+
+| Part (each side) | Before | After |
+|---|---|---|
+| Series inductor, board model of Q 12 | 4.1 nH with 5.3 ohm | 6.1 nH with 7.8 ohm |
+| Shunt MIM at the gate | 15 x 15 um | 14.2 x 14.2 um |
+| Termination, two res_high_po_5p73 in parallel | l=2.2 (200 ohm each) | l=5.78 (400 ohm each) |
+| DC block and centre-tap MIMs | 50 x 50 um | unchanged |
+
+The L-section was sized on the extracted gate load. An .ac of the whole circuit with the match
+replaced by a short gave the gate admittance of each corner, 208 to 216 fF with 7.3 to 8.7 kohm a
+side. A small deck with that load, the kit's corner models for the MIMs and resistors and the same
+differential source then swept the inductor from 5.9 to 6.3 nH and the shunt MIM from 13.8 to
+14.6 um at the four corners. 6.1 nH with 14.2 um gave the best worst corner (-19.5 dB), and the
+whole circuit confirmed it. In the small deck the gates see 0.91 V for 1 V of differential EMF at
+tt, against 0.66 V with the old match (+2.7 dB). F_held at ss_hot fell to 13.8, 2.4 dB below its old
+value.
+
+Record on the extracted core, before from `make check` at bffbff9 (README) and after at 9d9cb86:
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| cg_db before (conv_gain) | at least 8 dB | 14.41 | 16.34 | 11.98 | 13.78 |
+| cg_db after | | 17.08 | 18.85 | 14.76 | 16.55 |
+| iip3_dbm before (model) | at least -10 dBm | +0.10 | -1.93 | +1.50 | +0.02 |
+| iip3_dbm after | | -2.58 | -4.48 | -1.27 | -2.73 |
+| gain_error_db before (model) | at most 0.5 dB | 0.09 | 0.12 | 0.09 | 0.03 |
+| gain_error_db after | | 0.15 | 0.19 | 0.16 | 0.07 |
+| s11_db before (s11) | at most -8 dB | -27.4 | -32.5 | -20.1 | -19.2 |
+| s11_db after | | -28.9 | -19.5 | -19.5 | -19.2 |
+| nf_dsb_db before (nf) | at most 14 dB, stretch | 12.65 | 10.83 | 14.71 | 11.71 |
+| nf_dsb_db after | | 10.44 | 8.87 | 12.30 | 9.54 |
+| ring_ratio before, worse mode (stability) | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 |
+| ring_ratio after | | 3.4e-5 | 3.3e-5 | 6.4e-5 | 4.6e-5 |
+| idd_error_pct before (startup) | at most 2 % | 1.4e-4 | 5.1e-4 | 3.6e-5 | 1.1e-4 |
+| idd_error_pct after | | 1.4e-4 | 5.1e-4 | 3.6e-5 | 1.1e-4 |
+
+| Figure at tt (bench) | Limit | Before | After |
+|---|---|---|---|
+| pdd_mw (power) | at most 7 mW | 5.15 | 5.15 |
+| offset_trimmed_mv, worst of seeds 1 to 20 (trim) | at most 3 mV | 0.70 | 0.76 |
+| offset_untrimmed_mv, worst of seeds 1 to 20 (trim) | printed | 10.87 | 11.06 |
+| ip1db_dbm (p1db) | at least -20 dBm, stretch | -10.5 | -12.57 |
+
+The gain rose 2.7 to 2.8 dB at every corner and the model's IIP3 fell by about as much, to -4.48 dBm
+at worst (ss_cold). The power is unchanged, since no current moved. On the schematic core (commit
+02837ae, same match) the NF reads 10.01, 8.45, 11.75 and 9.27 dB (tt, ss_cold, ss_hot, ff_cold) and
+S11 -15.4 dB at worst (ss_hot and ff_cold, at 2.400 GHz), because the schematic's gates carry less
+capacitance than the extraction that the match was tuned on.
+
+The model's Norton error read -0.29 dB at tt after this change (-0.18 dB before), outside the
+0.2 dB of D1. The failure is in the Model section.
+
+### Benches and faults touched
+
+- The p1db levels moved from -12 and -6 dBm to -14 and -10 dBm (commit 02837ae), because the old
+  pair no longer bracketed the point (1.01 dB of compression at -12 dBm). With -15 and -9 dBm the
+  linear interpolation read -13.19 dBm, too low for a point near -12 dBm, so the bracket was narrowed.
+- The termination fault `tests/faults/termination_length.patch` now enters l=57.8 for l=5.78. On a
+  scratch copy with it applied, s11 read -5.01, -5.03, -4.86 and -4.85 dB (tt, ss_cold, ss_hot,
+  ff_cold), so `spec:s11` still catches it.
+- The sink is unchanged. On a scratch copy with `tests/faults/sink_fingers.patch` applied and
+  `make layout`, the model bench at tt read an IIP3 of -19.67 dBm (gain error 0.38 dB, sink current
+  0.106 mA), so `spec:iip3` still catches it. The sink, decoder and layout faults apply to this
+  branch (`patch -p1 --dry-run`).
+
+### Runs
+
+Each run is `signoff sim signoff/drifold.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold -j 3` on
+commit 9d9cb86 for conv_gain, model, s11, nf, stability and startup, `--corner tt` for power,
+`trim --corner tt --samples 20 -j 3`, and `p1db --corner tt` on 02837ae (its first two runs, with
+the old levels and with -15 and -9 dBm, were on 9d9cb86 and on an uncommitted tree). The CPU time of each, from
+/usr/bin/time over the signoff call:
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| conv_gain | 4 corners | 29.5 |
+| model | 4 corners | 39.7 |
+| trim | 20 samples | 39.7 |
+| stability | 4 corners | 3.3 |
+| nf, s11, startup, power | 4, 4, 4 and 1 | 2.1 |
+| p1db | tt, three level pairs | 12.9 |
+| model with the sink fault | tt | 6.4 |
+| s11 with the termination fault | 4 corners | about 0.6 |
+
+The noise breakdown, the gate admittance and the match sweeps ran as plain ngspice decks on copies
+of the run folders of `signoff sim signoff/drifold.toml nf` and `s11`, with the match subcircuit of
+the cells file replaced, in about 5 CPU-minutes. `make build` and DRC or LVS were not rerun for the
+record, since no drawn block changed.
+
 ## Crossings
 
 Each block's shortest bench ran once at the five crossings, on the schematic, with
@@ -208,6 +368,208 @@ the read neighbour with the larger reading, which on a working DAC lies away fro
 must fall between 0.4 and 5 mV with a higher code giving the lower reading. The chosen reading must
 lie within that step of zero. The measured steps are 1.57 mV at tt and 1.72 mV at the ss_hot_high
 crossing, well inside those bounds.
+
+## IF offset spread (E6)
+
+The untrimmed IF offset comes from the quad switches' Vt mismatch and the load resistors' mismatch.
+On the extracted core it had grown to a standard deviation of 3.86 mV over seeds 1 to 40 at tt,
+against 2.85 mV on the schematic, and nearly all of the growth was in the quad. We now draw the quad
+switches at L = 0.3 um instead of 0.15 um (still ten 4 um fingers each), with the VLOCM replica XMNR
+at the same 4/0.3 finger, so SP still sits near 0.35 V. Each side's four cc bottom plates are painted
+into one metal3 plate and the strap above them is gone. The spread on the extracted core is now
+2.61 mV, and the quad's share fell from 3.24 to 1.80 mV. The load is now the larger share.
+
+### Offset budget by block
+
+Each figure is the standard deviation of the midscale offset over the seeds, read as the trim
+bench reads it (code 16, LO on, no RF, 27 C, averaged over the last 48 LO periods of 30 ns), with the
+mismatch of one block kept and every other block's switched off. The kit's mismatch terms for
+nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 divide by sqrt(w l mult), and these models pass
+mult nowhere else, so raising mult to 1e12 on an instance removes its mismatch and leaves the device
+as it was. The runs were scratch decks over scratch copies of the cells file, not a switch in the
+product. With every block kept, the scratch deck reads exactly what the trim bench read (seed 1,
+-5.097206 mV; seed 19, -10.865330 mV).
+
+| Block | Extracted before | Extracted after | Schematic before | Schematic after |
+|---|---|---|---|---|
+| quad | 3.243 | 1.795 | 2.241 | 1.427 |
+| load | 1.740 | 2.124 | 1.971 | 2.073 |
+| sinks | 0.003 | 0.003 | 0.003 (20 seeds) | not run |
+| gm and cc | 0.001 | 0.001 | 0.002 (20 seeds) | not run |
+| DAC | 0.057 | 0.059 | 0.053 (20 seeds) | not run |
+| bias | 0.054 | 0.059 | 0.041 (20 seeds) | not run |
+| all blocks | 3.861 | 2.610 | 2.851 | 2.411 |
+
+All figures are in mV over seeds 1 to 40 unless marked. The extracted "all blocks" figures are from
+the trim bench itself. The match and the decoder kept no mismatch in the one-block runs.
+
+- A 40-seed standard deviation carries about 11 % of statistical error (one sigma).
+- The extraction numbers its devices afresh after any layout change, so a seed's draws land on
+  other devices before and after. Only spreads compare, never single seeds. The load is unchanged,
+  yet its three extracted and schematic estimates read 1.74, 2.12 and 1.97 mV. Pooled, that is
+  about 1.95 mV.
+- The schematic keeps its instance order, so its quad figures before and after use the same draws.
+  Their ratio (0.64) is the kit's Vt spread ratio for one w=40 nf=10 device (0.60) times the rise in
+  sensitivity below (1.06).
+
+### Why the spread grew on extraction
+
+The switches' common sources see the wiring capacitance at SP and SN and, through the 2 pF of cc, at
+XP and XN too. At 2 fLO the cc is only 16 ohm, so both count alike. By a C dV/dt estimate (150 fF
+and the LO's slope at the gates), the capacitor current in each LO crossing is of the order of the
+0.5 mA sink current, and a Vt mismatch steers part of it to one IF side. Two sensitivities were read on the nominal circuit (mismatch off) at tt:
+
+| Core | Offset step, XM1 2 % wider (mV) | Offset per mV of XM1 Vt (mV/mV) |
+|---|---|---|
+| Extracted, L 0.15 | 0.842 | 0.766 |
+| Schematic, L 0.15 | 0.556 | 0.573 |
+| Extracted, L 0.3 | 1.128 | 0.803 |
+| Schematic, L 0.3 | 0.710 | 0.609 |
+
+The Vt figure is XM1's gate driven 2 mV above LGP through a source in the scratch netlist, and it
+is the one that multiplies the Vt spread. The width step grows with L because a longer switch at the
+same current runs at a higher overdrive, where 2 % of beta is worth more Vt. With the kit's geometry
+factors, each 4/0.15 finger also draws about 15 % more Vt spread than one nf=10 device of 40/0.15,
+which the schematic simulates.
+
+We moved or removed extracted capacitors in the L 0.15 netlist to find where they count:
+
+| Edit of the extracted netlist | XM1 2 % step (mV) |
+|---|---|
+| none | 0.842 |
+| SP and SN to VSS (36.9 and 39.6 fF) moved to XP and XN | 0.820 |
+| SP and SN to VSS removed | 0.715 |
+| XP and XN to VSS (12.3 and 12.5 fF) removed | 0.803 |
+| SP and SN to IFP and IFN (17.9 fF a side) removed | 0.777 |
+| SP to XP and SN to XN (99.8 fF, beside cc) removed | 0.840 |
+
+Each femtofarad on the node costs 3.1 to 3.6 uV of step, whether it sits at SP or at XP. Putting cc's
+bottom plate on XP and XN would move that capacitance to the inverter outputs and buy almost
+nothing. The move of all 36.9 fF lowered the step by 2.6 % and the conversion gain by 0.09 dB at tt
+(14.315 against 14.405 dB, a 250 ns screening transient), so we kept the bottom plate on the quad
+side. Merging the plates removed the strap and the gaps between units, which took 2.0 fF off SP and
+3.8 fF off SN in the core (5 fF a side in an extraction of cc alone). The quad's one-block spread
+moved from 1.806 to 1.795 mV with that change, so the gain from it is small.
+
+| Net | Total before (fF) | Total after (fF) | Shunt before (fF) | Shunt after (fF) | To VSS after (fF) | To IFP and IFN after (fF) |
+|---|---|---|---|---|---|---|
+| SP | 167.6 | 163.2 | 67.8 | 64.7 | 34.9 | 15.7 |
+| SN | 170.3 | 163.9 | 70.5 | 65.4 | 35.8 | 15.7 |
+| XP | 151.1 | 150.1 | 51.3 | 51.6 | 12.6 | 0 |
+| XN | 151.2 | 150.2 | 51.4 | 51.7 | 12.8 | 0 |
+
+"Shunt" leaves out the coupling from SP to XP (and SN to XN) beside cc, which is in parallel with
+cc. The wider finger pitch at L 0.3 lowered the coupling from SP and SN to the IF nodes from 17.9 to
+15.7 fF. The switches' gate capacitance doubled, and that is in the device model, not in these
+wiring figures. It is why the Vt sensitivity rose from 0.766 to 0.803.
+
+### Switch size
+
+The quad fingers and XMNR were changed in the extracted L 0.15 netlist, then read with mismatch off.
+The Vt ratio is the kit's formula for one finger against 4/0.15.
+
+| Finger (um) | Offset per mV of Vt | Vt spread ratio | Product |
+|---|---|---|---|
+| 4/0.15 | 0.766 | 1 | 0.766 |
+| 4/0.25 | 0.814 | 0.658 | 0.536 |
+| 4/0.3 | 0.811 | 0.575 | 0.466 |
+| 4/0.4 | 0.808 | 0.471 | 0.381 |
+| 4/0.5 | 0.808 | 0.407 | 0.329 |
+| 6/0.2 | 0.850 | 0.614 | 0.522 |
+| 6/0.3 | 0.873 | 0.453 | 0.395 |
+| 8/0.15 | 0.853 | 0.657 | 0.560 |
+
+Length buys more than width for the same gate area, because the kit's geometry factor falls with L.
+The limit is the switch margin at the LGP peak, which shrinks as L grows. On the schematic headroom
+bench it read 0.098, 0.061, 0.048 and 0.038 V at ss_hot_high for L = 0.15, 0.3, 0.4 and 0.5 um. We
+took 0.3 um, which keeps about two thirds of the old margin there and raised the conversion gain at
+tt by 0.1 dB.
+
+#### VLOCM and headroom at L 0.3
+
+Run: `signoff sim benches/crossings.toml headroom --corner C --schematic`.
+
+| Corner | VLOCM (V) | SP in .op (V) | Least sink VDS (V) | Switch margin (V) |
+|---|---|---|---|---|
+| tt | 1.208 | 0.375 | 0.447 | 0.397 |
+| ss_cold | 1.263 | 0.375 | 0.445 | 0.162 |
+| ss_hot | 1.136 | 0.315 | 0.385 | 0.300 |
+| ff_cold | 1.187 | 0.349 | 0.427 | 0.745 |
+| ss_cold_low | 1.171 | 0.300 | 0.370 | 0.401 |
+| ff_hot_low | 1.117 | 0.333 | 0.407 | 0.320 |
+| ff_hot_high | 1.218 | 0.417 | 0.493 | 0.081 |
+| ss_hot_high | 1.231 | 0.394 | 0.465 | 0.061 |
+| ff_cold_high | 1.294 | 0.438 | 0.517 | 0.502 |
+
+VLOCM rose by 17 to 81 mV against L 0.15, since the longer replica needs more gate drive, and SP stayed within
+0.30 to 0.44 V.
+
+### Trim over 40 seeds
+
+Run: `signoff sim signoff/drifold.toml trim --corner tt --samples 40`, on the extracted core.
+
+| Figure | Before (0b726d3) | After (ae56baa) |
+|---|---|---|
+| Untrimmed, standard deviation, seeds 1 to 40 | 3.861 mV | 2.610 mV |
+| Untrimmed, standard deviation, seeds 1 to 20 | 4.777 mV | 2.521 mV |
+| Untrimmed, mean | -1.175 mV | -1.189 mV |
+| Untrimmed, worst | -10.865 mV (seed 19) | -8.396 mV (seed 2) |
+| Trimmed, worst (held at -40 and 85 C) | 0.705 mV (seed 13) | 0.854 mV (seed 8) |
+| Codes chosen | 9 to 22 | 11 to 18 |
+| DAC step, 8 codes from midscale | 1.23 to 1.69 mV, mean 1.48 | 1.32 to 1.83 mV, mean 1.61 |
+
+Every trimmed offset is within the specification's 3 mV. The DAC step rose by 8 %, because the
+longer switches leave a higher impedance at the IF nodes.
+
+The trim range left over for the macro's own wiring is read at the worst seed. After the change,
+seed 2 reads -8.40 mV at midscale and trims at code 11 with 1.73 mV a code, so 11 codes (about
+19 mV) are left in the same direction and 20 codes (about 35 mV) the other way. Before it, seed 19
+read -10.87 mV and trimmed at code 9 with 1.50 mV a code, which left 9 codes (about 13.5 mV).
+
+### Corners
+
+Extracted core at the four corners, after the change. The before column is the README's run at
+bffbff9, whose netlists and layout draw the same core as 0b726d3. s11 at ss_cold, ss_hot and
+ff_cold read -32.46, -20.11 and -19.25 dB again on 0b726d3.
+
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | tt before | ss_hot before |
+|---|---|---|---|---|---|---|---|
+| cg_db (conv_gain) | at least 8 dB | 14.501 | 16.459 | 11.592 | 13.892 | 14.41 | 11.98 |
+| if_mhz (conv_gain) | 9.9 to 10.1 | 9.9999 | 9.9999 | 9.9997 | 9.9999 | 9.996 | 10.000 |
+| s11_db (s11) | at most -8 dB | -27.37 | -32.02 | -20.01 | -19.21 | -27.4 | -20.1 |
+| pdd_mw (power) | at most 7 mW | 5.136 | | | | 5.15 | |
+| iip3_dbm (model) | at least -10 dBm | 0.01 | -2.62 | 1.63 | -0.15 | 0.10 | 1.50 |
+| gain_error_db (model) | at most 0.5 dB | 0.109 | 0.138 | 0.112 | 0.047 | 0.09 | 0.09 |
+| core_gain_db (core_gain) | at least 6 dB | 12.258 | 13.838 | 9.913 | 12.360 | 12.16 | 10.28 |
+
+The gain rose about 0.1 dB at tt and both cold corners and fell 0.39 dB at ss_hot, where the switch
+margin is least. The model's other parameters at tt are Gdel 5.378 mS, Zconv 748.7 ohm, fp 85.0 MHz,
+c3 -3.84 per V^2 and a sink current of 0.521 mA (739.6 ohm, 91.6 MHz and -3.75 before).
+
+### Layout
+
+The quad keeps its 2 x 2 cross and outline (40 x 19.61 um). The fingers are drawn at a 0.59 um
+pitch, the dummies are nf 2 at the same L, and the source lanes are placed from the centre line so
+that they stay over the sink's drain lanes. `signoff run signoff/drifold_core.toml --only drc,lvs`
+passes, and the extracted netlist holds no capacitance from LGP or LGN to GP or GN. The LO lines
+couple 2.75 and 2.71 fF (LGP) and 2.43 and 2.41 fF (LGN) to SP and SN, so the feedthrough stays
+balanced. The planted layout fault, regenerated for the new `layout/quad.tcl`, still sends XM3's
+drains to the IFP bar, and LVS fails on it. Every patch in `tests/faults/` applies.
+
+### Commands
+
+| Run | Command | CPU |
+|---|---|---|
+| Trim, 40 seeds | `signoff sim signoff/drifold.toml trim --corner tt --samples 40 -j 3` (before), `-j 2` (after) | 84 and 61 min |
+| Corners | `signoff sim signoff/drifold.toml conv_gain --corner C`, and model, s11, power (tt) | 16 and 26 min, s11 and power not timed |
+| Core row | `signoff sim signoff/drifold_core.toml core_gain --corner C` | 11 min |
+| Headroom | `signoff sim benches/crossings.toml headroom --corner C --schematic` | about 1 min a corner |
+| Layout | `make build`, `signoff run signoff/drifold_core.toml --only drc,lvs` | seconds |
+| Capacitance | `signoff extract signoff/drifold_core.toml drifold_core`, summed by net | seconds |
+
+The one-block, sensitivity and screening readings (833 in all, 13 s each, 183 CPU-minutes) and
+four 250 ns gain screens were plain ngspice decks over scratch copies of the trim bench's cells
+file, outside the project.
 
 ## Benches on the extracted core (D2)
 
@@ -315,6 +677,21 @@ none of the parameters comes from that run. Run: `signoff sim signoff/drifold.to
 | ss_hot | 1.501 | 11.888 | 11.979 | 0.092 | -0.174 | 4.670 | 687.3 | 97.8 | -3.098 | 0.533 |
 | ff_cold | 0.015 | 13.746 | 13.777 | 0.032 | -0.121 | 6.282 | 644.1 | 105.5 | -4.525 | 0.526 |
 
+### Failure: the Norton pair parted behind the 200 ohm termination
+
+- Seen: with the 200 ohm termination of the NF section, the Norton error read -0.29 dB at tt,
+  -0.36 dB at ss_cold, -0.27 dB at ss_hot and -0.19 dB at ff_cold (-0.18 dB at tt before), outside
+  the 0.2 dB of D1, and the gain error rose from 0.09 to 0.17 dB at tt.
+- Cause: Zconv was taken with the gates free. Through Cgd the injected current moved the gates
+  across the match's source impedance, and gm turned that back into current at SP and SN, so Zconv
+  held part of a loop that the gate voltage of the running circuit already holds. Gdel is the
+  current per volt at the gates, so its load must be taken with the gate voltage held. A larger
+  source impedance at the gates made the loop larger.
+- Fix: the injection run holds GP and GN at RF ground by 1 uF, which is open at DC. At tt on commit
+  136db6d, `signoff sim signoff/drifold.toml model --corner tt` read a Norton error of -0.305 dB
+  and a gain error of 0.168 dB before, and -0.173 dB and 0.035 dB on a copy with the gates held,
+  with the same IIP3 (-2.564 dBm).
+
 ### Failure: the model's commutation leaked the tones into the products
 
 - Seen: a single tone through the model with c3 = 0 put 0.4 % of its IF amplitude at 5 MHz, and a
@@ -341,6 +718,182 @@ that D1 asks for, and -0.23 dB at ss_cold. The pair reads low at every corner, s
 current's path is still missed. The model's gain error stays under 0.12 dB because A_match from the
 held-state .ac reads about 0.1 dB above the gate voltage of the running circuit, which cancels part
 of it. We keep both readings in the model bench's output to watch them.
+
+### Range checks (E5)
+
+The model bench stops with an error when a parameter leaves the range that the circuit allows, so
+a broken block run can no longer pass as a figure. The error names the parameter, its value and its
+bound (for example `model bench: isink = 1e-09 A, below its lower bound of 1.5e-05 A`). The sink
+current and Gdel are checked as soon as the .op and .ac are read, because the compression run takes
+its level from them. Zconv and c3 are checked once every block run is read, and the model's gain
+against the transistors' after the whole-circuit run, before any figure is printed. `model_band`
+checks the gain at each of its three transistor points, and `model_trim` gets the parameter check
+through the same parameter runs.
+
+| Parameter | Bound | Reason |
+|---|---|---|
+| isink | at least 15 uA | a sink is whole fingers of the 20 uA reference diode, less a quarter for the copy's error at the corners |
+| isink | at most 2.41 mA | a sink's DC leaves through its side's IF load, which cannot drop more than 1.98 V across its lowest 0.82 kohm (passives low, -40 C) |
+| Gdel, every row of the table | at least 0.25 mS | the nfet alone at gm/Id of at least 1/Vov, with Vov under 1.6 V because its gate sits at its own drain, on a side's 0.8 mA share of the tail, halved because Gdel is taken over the differential gate voltage |
+| Gdel, every row of the table | at most 39.8 mS | both fets of a side at the weak-inversion limit of gm/Id (q/kT at -40 C) on the same 0.8 mA, halved likewise |
+| Zconv | at least 89.7 ohm | a tenth of the least commutated load, 2 x (2/pi) x (0.82 kohm beside 5 kohm of the bench's 10 kohm). A quad that passes on less of the current at SP and SN is not switching it |
+| Zconv | at most 1207 ohm | lossless commutation into the highest load, 2 x (2/pi) x (1.17 kohm beside 5 kohm), passives high at 85 C |
+| c3 | below 0 | the stage must compress |
+| c3 | \|c3\| v^2 at most 4/9 | v is the compression run's gate level, 0.7 x isink / Gdel. Past 4/9 the fundamental of g v (1 + c3 v^2) falls as v rises, so the cubic no longer describes a compressing stage |
+| Model gain against transistor gain | at most 3 dB apart | the parameters' own errors (A_match against the running gate, the Norton pair) come to under 0.5 dB, so 3 dB apart the model describes a different circuit from the one that ran |
+
+The sink gates' feed resistor moved from NMIR to NR0 (XRNB in the bias) gave a sink current near
+zero, a c3 of -5e12 and a Zconv of 5 ohm. Such a set now stops on the sink current, the first bound
+that the bench checks. The bounds leave wide room for the real design and its fault:
+
+| Case | isink (mA) | Gdel at 2.44 GHz (mS) | Zconv (ohm) | c3 (1/V^2) | \|c3\| v^2 | Gain apart (dB) |
+|---|---|---|---|---|---|---|
+| Healthy, tt | 0.5217 | 5.379 | 739.6 | -3.749 | 0.0173 | 0.091 |
+| Healthy, ss_cold | 0.5143 | 5.832 | 813.3 | -5.453 | 0.0208 | 0.117 |
+| Healthy, ss_hot | 0.5333 | 4.670 | 687.3 | -3.098 | 0.0198 | 0.092 |
+| Healthy, ff_cold | 0.5256 | 6.282 | 644.1 | -4.525 | 0.0155 | 0.032 |
+| 5-finger sink fault, tt | 0.1061 | 5.379 | 540.6 | -41.13 | 0.0078 | 0.213 |
+| 5-finger sink fault, ss_cold | 0.1044 | 5.832 | 616.2 | -51.41 | 0.0081 | 0.257 |
+| 5-finger sink fault, ss_hot | 0.1096 | 4.670 | 488.7 | -47.18 | 0.0127 | 0.212 |
+| 5-finger sink fault, ff_cold | 0.1065 | 6.282 | 472.8 | -46.53 | 0.0066 | 0.133 |
+
+The healthy rows are from `signoff sim signoff/drifold.toml model --corner C` at commit 0b726d3,
+the fault rows from the same command on a copy of commit 859a7d0 with
+`tests/faults/sink_fingers.patch` applied and `make build` run. The nearest approach to a bound is the
+healthy Zconv at ss_cold, 1.48 times under its upper bound, and for the fault its Zconv at ff_cold,
+5.3 times its lower bound. Sign-off reruns the fault at all four corners, and each of the fault runs
+above printed its figures.
+
+`tests/model_range.test` holds 25 tests. Each bound fails its own scripted set with its own message
+(both bounds of isink, Gdel and Zconv, a positive and a zero c3, the size of c3, the gain above and
+below the transistors'), and one bad Gdel row inside the band is named by its frequency. The
+healthy tt set (commit 0b726d3) and the fault's tt set (commit 859a7d0 with the patch) pass from
+their parameter files in `tests/cases/`, and the healthy and fault values of all four corners pass.
+A missing key, a garbled value, an empty table and a garbled or unknown line in a parameter file
+fail.
+
+### Transient length (E4)
+
+The injection run, both compression runs and the transistor gain run now stop at 120 ns, 20 ns of
+settling and one IF period that is read, where they stopped at 250 ns before. The transistor points
+of `model_band` use the same stop. The offset runs keep the trim bench's 30 ns. What has to settle
+is fast: the IF pole near 90 MHz (1.8 ns), the self-bias loop crossing near 12 MHz, and the LO
+coupling of 2.4 pF into 10 kohm, which a sine LO starting at zero kicks by only 1/(2 pi f_LO R C),
+0.3 % of its swing. The run time is set by the 20 ps maximum step, which every run reaches at every point, so the
+cost goes with the simulated time.
+
+We chose the stop time from the 250 ns runs of commit 0b726d3, by reading every tone over the 100 ns
+window that would end at each shorter stop. The worst change over the four corners:
+
+| Stop (ns) | iip3_dbm (dB) | gain_error_db (dB) |
+|---|---|---|
+| 110 | 0.056 | 0.055 |
+| 120 | 0.043 | 0.016 |
+| 130 | 0.038 | 0.008 |
+| 150 | 0.013 | 0.004 |
+
+The largest iip3 change is at ss_cold, where c3 still drifts by 0.1 % between 200 and 250 ns. We
+took 120 ns, which leaves over half of the 0.1 dB that the runs may move.
+
+#### Figures before and after
+
+Run: `signoff sim signoff/drifold.toml model --corner C`, before at commit 0b726d3 and after at
+commit 859a7d0, on the extracted core.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|---|---|
+| iip3_dbm | 0.099 | 0.118 | -1.929 | -1.972 | 1.501 | 1.530 | 0.015 | 0.023 |
+| gain_error_db | 0.0908 | 0.1024 | 0.1168 | 0.1336 | 0.0919 | 0.1048 | 0.0315 | 0.0394 |
+| model_gain_db | 14.315 | 14.316 | 16.223 | 16.224 | 11.888 | 11.888 | 13.746 | 13.745 |
+| transistor_gain_db | 14.405 | 14.418 | 16.340 | 16.358 | 11.979 | 11.993 | 13.777 | 13.785 |
+| norton_error_db | -0.1841 | -0.1953 | -0.2271 | -0.2435 | -0.1738 | -0.1860 | -0.1214 | -0.1288 |
+| a_match | 1.3136 | 1.3136 | 1.3741 | 1.3741 | 1.2304 | 1.2304 | 1.2080 | 1.2080 |
+| gdel_ms | 5.3789 | 5.3789 | 5.8319 | 5.8319 | 4.6698 | 4.6698 | 6.2821 | 6.2821 |
+| zconv_ohm | 739.63 | 739.75 | 813.25 | 813.39 | 687.31 | 687.38 | 644.12 | 644.09 |
+| fp_mhz | 91.593 | 91.376 | 84.972 | 84.729 | 97.831 | 97.665 | 105.52 | 105.27 |
+| c3_per_v2 | -3.7491 | -3.7323 | -5.4526 | -5.5062 | -3.0980 | -3.0774 | -4.5252 | -4.5164 |
+| isink_ma | 0.52171 | 0.52171 | 0.51431 | 0.51431 | 0.53332 | 0.53332 | 0.52556 | 0.52556 |
+| off0_mv | -0.6809 | -0.6809 | -0.6959 | -0.6959 | -0.6271 | -0.6271 | -0.6052 | -0.6052 |
+| step_mv | 1.4710 | 1.4710 | 1.5312 | 1.5312 | 1.3469 | 1.3469 | 1.2852 | 1.2852 |
+| compression_dbm | -18.743 | -18.743 | -19.960 | -19.960 | -16.756 | -16.756 | -19.299 | -19.299 |
+| low_dbv | -22.700 | -22.699 | -20.807 | -20.806 | -25.120 | -25.120 | -23.269 | -23.270 |
+| high_dbv | -22.764 | -22.763 | -20.880 | -20.880 | -25.176 | -25.176 | -23.318 | -23.318 |
+| low_product_dbv | -82.898 | -82.935 | -76.948 | -76.862 | -88.123 | -88.180 | -83.299 | -83.316 |
+| high_product_dbv | -83.088 | -83.126 | -77.168 | -77.083 | -88.290 | -88.348 | -83.443 | -83.461 |
+
+iip3_dbm moves by at most 0.043 dB and gain_error_db by at most 0.017 dB. Every row stays met. The
+.ac and .op figures (a_match, gdel_ms, isink_ma) and the offsets do not change, since those runs
+did not change.
+
+#### CPU time
+
+Each time is from the run folder's file times, one ngspice thread a run, and the total is the user
+time of the whole `signoff sim` command under `/usr/bin/time`. The machine was shared with other
+runs, whose load changed the cost of a time point by up to half between our runs (the unchanged
+offset runs took 39 to 60 s). The pair on the first row of each table ran side by side at tt, so both
+saw the same load, and that pair gives the saving: 303 s against 537 s, 56 %. By time points
+(28,607 against 54,640) the bench does 52 % of its former work.
+
+Before, commit 0b726d3:
+
+| Run | small_signal (s) | injection (s) | compression (s) | offsets (s) | model runs (s) | transistor gain (s) | User time (s) |
+|---|---|---|---|---|---|---|---|
+| tt, side by side | 11 | 157 | 202 | 40 | 8 | 118 | 537 |
+| tt | 9 | 126 | 210 | 43 | 6 | 128 | 520 |
+| ss_cold | 6 | 135 | 201 | 39 | 6 | 125 | 513 |
+| ss_hot | 6 | 150 | 215 | 47 | 6 | 102 | 528 |
+| ff_cold | 7 | 151 | 198 | 40 | 7 | 104 | 506 |
+
+After, commit 859a7d0:
+
+| Run | small_signal (s) | injection (s) | compression (s) | offsets (s) | model runs (s) | transistor gain (s) | User time (s) |
+|---|---|---|---|---|---|---|---|
+| tt, side by side | 10 | 74 | 109 | 42 | 5 | 60 | 303 |
+| tt | 9 | 94 | 145 | 52 | 6 | 78 | 386 |
+| ss_cold | 6 | 98 | 132 | 60 | 6 | 74 | 379 |
+| ss_hot | 7 | 73 | 111 | 53 | 7 | 66 | 318 |
+| ff_cold | 10 | 86 | 132 | 51 | 7 | 62 | 347 |
+
+A stop of 110 ns would have cut another 4 % of the time points at up to 0.056 dB of change, which
+we did not take.
+
+### The 5-finger sink fault on the shorter bench
+
+Run: `signoff sim signoff/drifold.toml model --corner C` on a copy of commit 859a7d0 with
+`tests/faults/sink_fingers.patch` applied and `make build` run. The bench prints every figure and
+the iip3 row is missed, as the fault needs.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| iip3_dbm | -18.329 | -19.010 | -16.546 | -18.634 |
+| gain_error_db | 0.2126 | 0.2566 | 0.2123 | 0.1329 |
+| model_gain_db | 11.447 | 13.636 | 8.789 | 10.958 |
+| transistor_gain_db | 11.659 | 13.893 | 9.001 | 11.091 |
+| norton_error_db | -0.3097 | -0.3732 | -0.3134 | -0.2346 |
+| a_match | 1.2945 | 1.3501 | 1.2133 | 1.1958 |
+| gdel_ms | 5.3789 | 5.8319 | 4.6698 | 6.2821 |
+| zconv_ohm | 540.63 | 616.21 | 488.71 | 472.81 |
+| fp_mhz | 83.789 | 76.926 | 91.551 | 97.584 |
+| c3_per_v2 | -41.130 | -51.411 | -47.177 | -46.530 |
+| isink_ma | 0.10612 | 0.10442 | 0.10964 | 0.10653 |
+| off0_mv | -0.7180 | -0.7343 | -0.6503 | -0.6408 |
+| step_mv | 1.5621 | 1.6385 | 1.4033 | 1.3579 |
+| compression_dbm | -32.449 | -33.656 | -30.375 | -33.074 |
+| low_dbv | -26.874 | -25.154 | -28.877 | -27.573 |
+| high_dbv | -26.927 | -25.172 | -28.976 | -27.576 |
+| low_product_dbv | -50.911 | -47.351 | -56.651 | -50.797 |
+| high_product_dbv | -50.269 | -47.152 | -55.885 | -50.307 |
+
+The four runs took 326, 340, 268 and 289 s of user time. A run of the 250 ns bench with the same
+fault at tt, not repeated here, gave -18.32 dBm and 0.214 dB.
+
+### Not run
+
+- `model_band` and `model_trim` were not run. Both were sourced with their simulations replaced by
+  stubs, which took them through their whole call path. With a stubbed transistor gain 3.7 dB from
+  the model's, `model_band` stops with the gain error.
+- The shorter bench was not run with mismatch seeds, and the fault was not run on the 250 ns bench
+  here.
 
 ### Two-tone (R2)
 
