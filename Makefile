@@ -35,7 +35,7 @@ check: build test
 	wait $$core || status=1; \
 	wait $$whole || status=1; \
 	cat build/check_core.log; echo; cat build/check_drifold.log; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo; echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no rows)"; fi; exit $$status
 
 # RECORDED SWEEPS
 # Each records what its runs printed, failed runs too, in doc/results/, whatever signoff's verdict.
