@@ -35,8 +35,8 @@ design notes.
        model clips the per-side current at the sink current.
      - twotone at tt against the model's IIP3, and a circuit fault in the bias that must pull the
        model's IIP3 under its limit
-     - fixed in the model, the transistors give +0.013 dBm and the model +0.099 dBm at tt; the
-       circuit fault is open (see the pending list)
+     - fixed in the model, the transistors give +0.013 dBm and the model +0.099 dBm at tt (before
+       the 200 ohm termination); the circuit fault is the 5-finger sink of E7
    * - R3
      - A plain self-biased inverter carries about a quarter of its current at ss_cold, which costs
        5 to 6 dB of gain at the slow corners.
@@ -129,11 +129,12 @@ design notes.
      - blocks model_gain
      - Gdel is the short-circuit current of gm and cc with SP and SN held at RF ground, and Zconv
        is V_IF over a current injected at SP and SN with gm and cc attached, a Norton source and
-       its load.
+       its load. Zconv is taken with GP and GN held at RF ground, because Gdel is per volt at the
+       gates and the match's 200 ohm would otherwise let the injection move them.
      - a design run at tt on the core (V_IF over the cc current against Gdel x Zconv, within
        0.2 dB) and model_gain at the four corners
-     - fixed, the pair reads -0.18 dB at tt against the gate-driven core (-0.12 to -0.23 dB at
-       the four corners), and model_gain holds
+     - fixed, with Zconv taken at held gates the pair reads -0.16 dB at tt against the gate-driven
+       core (-0.12 to -0.19 dB at the four corners), and model_gain holds at 0.06 dB or less
    * - D2
      - Once drifold_core is an extracted flat leaf, device probes such as @m...xm1 are voided and
        the trim deck would define drifold_core twice and name cells that are no longer listed.
@@ -169,3 +170,85 @@ design notes.
        reference's 2 um finger.
      - gm_op at tt, 1.62 and 1.98 V, before and after, and at the corners and crossings
      - fixed
+   * - E1
+     - With drifold itself as the flat extracted leaf of `signoff/drifold.toml`, the trim and model
+       benches find no drifold_core in the netlist, include the hierarchy files after it and define
+       drifold twice over children that no file holds, and the model bench's probe of SP drives an
+       isolated node. trim, iip3 and model_gain would be voided at every corner.
+     - blocks three locked rows once the macro is drawn
+     - `signoff/drifold.toml` keeps its leaves (match, drifold_core and bias each with its layout,
+       the level above included by the decks). The flat macro is judged only in a configuration
+       of its own, by a deck that includes no hierarchy file, and SP and SN stay labelled where the
+       benches probe them.
+     - the model bench at tt and two trim samples with the drawn match and bias listed, and the
+       macro's own row at the four corners
+     - planned for the drawn macro, not built yet
+   * - E2
+     - A circuit fault that patches only a layout script breaks LVS, so only the top cell's labels
+       survive. The moved termination fault's s11 would drive LGP and LGN as isolated nodes, the
+       operating point is singular, and a crash is no catch.
+     - blocks the planted faults
+     - A circuit fault in a drawn block patches the block's netlist and its layout script together
+       (a wrong size, drawn as designed), with `make layout` as its build. GP, GN, LGP, LGN, XP, XN,
+       SP, SN and VP are labelled on metal in each top cell that holds them.
+     - each circuit fault caught by its row's figure, with the probed nets present in the
+       extracted netlist of the fault's copy
+     - done for the sink fault (E7); planned for the termination fault once the match is drawn
+   * - E3
+     - With the inductors on the board between the 50 ohm source and RFP, s11's reflection read at
+       RFP is the pin's, not the source plane's, and |gamma| reads above 1. The two-tone's Norton
+       tones at RFP see the wrong impedance and IIP3 reads about 4.5 dB low.
+     - voids s11 and the two-tone agreement once the inductors leave the match
+     - The fixture names the board node after the source resistors (RFAP, RFAN), s11 reads there and
+       the two-tone injects there. The DC block's bottom plate goes on the gate side.
+     - s11 at tt within 1 dB of the figure with the inductors in the match, and the two-tone's
+       small-signal gain within 0.2 dB of conv_gain
+     - planned for the drawn macro, not built yet
+   * - E4
+     - The plan counted CPU, but the configurations ran one after another and kept under 5 cores
+       busy. The new model fault reruns the 7.5 CPU-minute model bench at four corners.
+     - breaks the 30-minute CI aim
+     - The two configurations run side by side in `make check`, each in its own folder under
+       build/signoff/. The model bench's transients stop at 120 ns instead of 250 ns, with
+       iip3_dbm and gain_error_db within 0.05 dB of the 250 ns figures at every corner.
+     - the clean-clone CI run in the design notes (Simulation time), with each bench's CPU time
+       from the signoff logs
+     - fixed, the whole `.ci/run` on a clean clone of e8d83d6 with an empty HOME took 22.8 minutes
+       of wall time with the sink fault, against the 25-minute aim; the model bench takes 3.3 to 3.6
+       minutes a corner on a quiet core
+   * - E5
+     - With the sink gates' feed resistor moved from NMIR to NR0 in the bias, the sink current fell
+       near zero and the model bench printed a model gain of 126.7 dB, a c3 of -5e12 and a Zconv of
+       5 ohm as figures.
+     - a garbled parameter passes as a figure
+     - The model bench stops with a named error when the sink current, Gdel, Zconv, the sign or
+       size of c3, or the model's gain against the transistors' leaves the range that the circuit
+       allows. Each bound has its reason beside it.
+     - tests/model_range.test, one scripted set per bound that must fail with its own message, and
+       the healthy and 5-finger sink sets at the four corners that must pass
+     - fixed, 25 tests pass, and the 5-finger sink still prints its figures at every corner
+   * - E6
+     - The untrimmed offset's standard deviation over seeds 1 to 20 at tt was 2.81 mV on the
+       schematic core and 4.78 mV extracted. The quad's share grew from 2.33 to 3.97 mV, because
+       the wiring capacitance at the switches' common sources raises the effect of their Vt
+       mismatch.
+     - erodes the trim range that the macro's wiring also draws on
+     - The quad switches are 4/0.3 fingers instead of 4/0.15, with the VLOCM replica at the same
+       finger, so their Vt spread falls to 0.58. The cc bottom plates of each side are one plate.
+       Moving the bottom plate to XP was tried and bought only 2.6 % of the effect, because cc
+       joins SP and XP at twice the LO frequency.
+     - the trim bench over 40 seeds before and after, and the one-block mismatch runs and the
+       XM1 steps, in the design notes
+     - fixed, the extracted spread over seeds 1 to 40 fell from 3.86 to 2.63 mV (worst 10.87 to
+       8.46 mV), the quad's share from 3.24 to 1.80 mV, every trimmed offset is 0.80 mV or less, and
+       about 19 mV of trim range is left at the worst seed
+   * - E7
+     - Nine bias slips left the model's IIP3 at -4.9 dBm or above, so the specification's circuit
+       fault that must move a model figure was not built.
+     - a part of the specification not built
+     - `tests/faults/sink_fingers.patch` enters and draws each sink with 5 fingers for 25, in
+       `netlist/sink.spice` and `layout/sink.tcl` together, so LVS matches. The sink's finger count
+       is one setting of its layout script.
+     - the fault in `signoff/drifold.toml`, caught by spec:iip3 at sign-off
+     - fixed, caught in the clean-clone CI run of e8d83d6 with the model's IIP3 at -18.7 to
+       -20.2 dBm over the four corners, LVS matching and every parameter inside the E5 bounds

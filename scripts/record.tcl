@@ -19,7 +19,9 @@ if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
     puts stderr "record: cannot read the commit: $commit"
     exit 1
 }
-if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+# The records themselves are left out, because a target that runs two sweeps rewrites the first
+# record before the second one is written.
+if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . :!doc/results} changes] && $changes ne ""} {
     append commit " with uncommitted changes"
 }
 

@@ -24,54 +24,50 @@ TRIM4..0 -------------------------------------------------> trimdec (SystemVeril
 
 ## Results
 
-Every figure below is from one run, `make check` through `.ci/run` on a clean clone of commit
-bffbff9 (`signoff run signoff/drifold.toml` and `signoff run signoff/drifold_core.toml`). The core is
-its extracted netlist, from Magic with capacitance; the match, bias and decoder are schematic. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives
-low) and ff_cold (1.98 V, -40 C, passives low). signoff's own table marks the rows of
-`signoff/drifold.toml` "on the schematic", because that configuration is of kind models; the cells
-file of every run there holds Magic's extraction of drifold_core (its first line says so).
+Every figure in the first table is from one run, `.ci/run` (`make check`) on a clean clone of commit
+e8d83d6 with an empty HOME, which ran `signoff run signoff/drifold.toml` and `signoff run
+signoff/drifold_core.toml` side by side in 22.8 minutes of wall time. The core is its extracted
+netlist, from Magic with capacitance; the match, bias and decoder are schematic. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives low) and
+ff_cold (1.98 V, -40 C, passives low). signoff's own table marks the rows of `signoff/drifold.toml`
+"on the schematic", because that configuration is of kind models; the cells file of every run there
+holds Magic's extraction of drifold_core (its first line says so).
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Conversion gain, cg_db (conv_gain) | at least 8 dB | 14.41 dB | 16.34 dB | 11.98 dB | 13.78 dB |
-| IF frequency from zero crossings, if_mhz (conv_gain) | 9.9 to 10.1 MHz | 9.996 | 10.000 | 10.000 | 10.000 |
-| Worst S11, 2.400 to 2.4835 GHz (s11) | at most -8 dB | -27.4 dB | -32.5 dB | -20.1 dB | -19.2 dB |
-| Offset after trim, worst of 20 samples (trim) | at most 3 mV | 0.70 mV | | | |
-| Offset before trim, worst of 20 samples (trim) | printed | 10.87 mV | | | |
-| Supply power, LO on (power) | at most 7 mW | 5.15 mW | | | |
-| DSB NF estimate from .noise (nf) | at most 14 dB, stretch | 12.65 dB | 10.83 dB | 14.71 dB (unmet) | 11.71 dB |
-| Input 1 dB compression (p1db) | at least -20 dBm, stretch | -10.5 dBm | | | |
-| Late over early ringing, worse mode (stability) | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 |
-| IDD after a ramp against .op (startup) | at most 2 % | 1.4e-4 % | 5.1e-4 % | 3.6e-5 % | 1.1e-4 % |
-| Core gain from the gates, core_gain (drifold_core) | at least 6 dB, the core's own row | 12.16 dB | 13.72 dB | 10.28 dB | 12.25 dB |
+| Conversion gain, cg_db (conv_gain) | at least 8 dB | 17.17 dB | 18.96 dB | 14.35 dB | 16.66 dB |
+| IF frequency from zero crossings, if_mhz (conv_gain) | 9.9 to 10.1 MHz | 9.9999 | 9.9998 | 9.9999 | 9.9999 |
+| Worst S11, 2.400 to 2.4835 GHz (s11) | at most -8 dB | -28.0 dB | -19.4 dB | -19.5 dB | -19.3 dB |
+| Offset after trim, worst of 20 samples (trim) | at most 3 mV | 0.79 mV | | | |
+| Offset before trim, worst of 20 samples (trim) | printed | 8.46 mV | | | |
+| Supply power, LO on (power) | at most 7 mW | 5.14 mW | | | |
+| IIP3 at the source, model (model) | at least -10 dBm | -2.64 dBm | -5.22 dBm | -1.10 dBm | -2.86 dBm |
+| Model against transistors on conversion gain (model) | at most 0.5 dB | 0.054 dB | 0.057 dB | 0.059 dB | 0.028 dB |
+| DSB NF estimate from .noise (nf) | at most 14 dB, stretch | 10.70 dB | 9.01 dB | 12.69 dB | 9.73 dB |
+| Input 1 dB compression (p1db) | at least -20 dBm, stretch | -12.7 dBm | | | |
+| Late over early ringing, worse mode (stability) | at most 0.01 | 3.5e-5 | 3.3e-5 | 6.4e-5 | 4.6e-5 |
+| IDD after a ramp against .op (startup) | at most 2 % | 0 % | 4.4e-4 % | 7.2e-5 % | 3.6e-5 % |
+| Decoder bench failures and unknown outputs (logic) | 0 and 0 | 0 and 0 | | | |
+| Decoder routing violations, OpenROAD at sky130hd (flow) | 0 | 0 | | | |
+| Decoder setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 | 3.68, 0.83 ns slow; 5.30, 0.36 ns fast | | | |
+| Core gain from the gates, core_gain (drifold_core) | at least 6 dB, the core's own row | 12.26 dB | 13.85 dB | 9.93 dB | 12.39 dB |
 
-`signoff/drifold_core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match of
-159 devices and 75 ports, its row at the four corners, and its layout fault caught by LVS.
+Both configurations end in SIGNOFF PASS. `signoff/drifold_core.toml` reports no DRC error in
+KLayout or Magic, an LVS match, its row at the four corners and its layout fault caught by LVS.
+`signoff/drifold.toml` meets all 17 rows and catches its three planted faults, each by its row's
+figure: the termination drawn ten times too long (s11, -5.0 dB at worst), the sinks netlisted and
+drawn with 5 fingers for 25 (the model's IIP3, -18.7 to -20.2 dBm) and the decoder's compare turned
+from > to >= (the logic bench). `signoff/pending` is empty, so the macro as specified is signed off.
 
-The model, the decoder and the sweeps:
+The sweeps that are too long for CI, on the same design:
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| IIP3 at the source, model (model) | at least -10 dBm | +0.10 dBm | -1.93 dBm | +1.50 dBm | +0.02 dBm | `signoff sim signoff/drifold.toml model --corner C` |
-| Model against transistors on conversion gain (model) | at most 0.5 dB | 0.09 dB | 0.12 dB | 0.09 dB | 0.03 dB | same |
-| Model against transistors, 2.400 to 2.4835 GHz (model_band) | printed | 0.12 dB | 0.14 dB | 0.12 dB | 0.05 dB | `make model-band` |
-| IIP3 at the source, transistor two-tone (twotone) | printed, within 1 dB of the model | +0.01 dBm | | | | `make twotone` |
-| Offset after trim on the model, worst of 20 seeds (model_trim) | printed | 0.67 mV | | | | `make model-trim` |
-| Decoder bench failures and unknown outputs (logic) | 0 and 0 | 0 and 0 | | | | `signoff sim signoff/drifold.toml logic` |
-| Decoder routing violations, OpenROAD at sky130hd (flow) | 0 | 0 | | | | `signoff sim signoff/drifold.toml flow` |
-| Decoder setup and hold slack, slow and fast, 5 % derate (flow) | at least 0 | 3.68, 0.83 ns slow; 5.30, 0.36 ns fast | | | | same |
+SWEEP_ROWS
 
 The sweeps record what each run printed in `doc/results/`, with the command and commit. The
 datasheet, `doc/datasheet.md`, gives every figure with its corner, its kind (model, schematic or
-extracted) and its run, the areas and the plots. The model and decoder rows above are also judged in
-`make check`, which read the same values at bffbff9.
-
-Both configurations end in SIGNOFF PASS at bffbff9. The macro is still not released, because
-`signoff/pending` holds one part of the specification that is not built: the second circuit fault,
-which must pull the model's IIP3 under its limit. Every slip tried in the bias moves the model and
-the transistors together and leaves both above -10 dBm. The NF stretch row is unmet at ss_hot and is
-printed there too.
+extracted) and its run, the areas and the plots.
 
 ## Pins
 

@@ -83,41 +83,40 @@ the flow times its own slow and fast Liberty corners.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Kind | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 2.440 GHz, IF over RF amplitude at the matched input (dB) | at least 8 | 14.41 | 16.34 | 11.98 | 13.78 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| IF frequency from zero crossings, RF 2.440 GHz, LO 2.430 GHz (MHz) | 9.9 to 10.1 | 9.996 | 10.000 | 10.000 | 10.000 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Worst S11 from 2.400 to 2.4835 GHz, 100 ohm differential, with the match (dB) | at most -8 | -27.4 | -32.5 | -20.1 | -19.2 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| IF offset after trim, worst of 20 mismatch samples, code found at 27 C and held at -40 and 85 C (mV) | at most 3 | 0.70 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| IF offset before trim at midscale, worst of 20 mismatch samples (mV) | printed | 10.87 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Supply power with the LO on, IREF included (mW) | at most 7 | 5.15 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| DSB noise figure, estimate from .noise at the held switching states (dB) | at most 14, stretch | 12.65 | 10.83 | 14.71, unmet | 11.71 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Input 1 dB compression at the source (dBm) | at least -20, stretch | -10.5 | - | - | - | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Late over early ringing after a kick at the gates, worse of the two modes | at most 0.01 | 5.4e-5 | 5.1e-5 | 1.0e-4 | 7.6e-5 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Supply current after a ramp against the DC operating point (%) | at most 2 | 1.4e-4 | 5.1e-4 | 3.6e-5 | 1.1e-4 | extracted | `make check` (`signoff run signoff/drifold.toml`), commit bffbff9 |
-| Core gain from the gates to the IF, core_gain (dB) | at least 6, the core's own row | 12.16 | 13.72 | 10.28 | 12.25 | extracted | `make check` (`signoff run signoff/drifold_core.toml`), commit bffbff9 |
-| Core gain from the gates to the IF, core_gain (dB) | none, for comparison | 13.09 | - | - | - | schematic | `signoff sim signoff/drifold_core.toml core_gain --corner tt --schematic` |
-| IIP3 at the source, tones at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | at least -10 | 0.099 | -1.929 | 1.501 | 0.015 | model | `signoff sim signoff/drifold.toml model --corner C` |
+| Conversion gain at 2.440 GHz, IF over RF amplitude at the matched input (dB) | at least 8 | 17.17 | 18.96 | 14.35 | 16.66 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF frequency from zero crossings, RF 2.440 GHz, LO 2.430 GHz (MHz) | 9.9 to 10.1 | 9.9999 | 9.9998 | 9.9999 | 9.9999 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Worst S11 from 2.400 to 2.4835 GHz, 100 ohm differential, with the match (dB) | at most -8 | -28.0 | -19.4 | -19.5 | -19.3 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF offset after trim, worst of 20 mismatch samples, code found at 27 C and held at -40 and 85 C (mV) | at most 3 | 0.79 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF offset before trim at midscale, worst of 20 mismatch samples (mV) | printed | 8.46 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Supply power with the LO on, IREF included (mW) | at most 7 | 5.14 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| DSB noise figure, estimate from .noise at the held switching states (dB) | at most 14, stretch | 10.70 | 9.01 | 12.69 | 9.73 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Input 1 dB compression at the source (dBm) | at least -20, stretch | -12.7 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Late over early ringing after a kick at the gates, worse of the two modes | at most 0.01 | 3.5e-5 | 3.3e-5 | 6.4e-5 | 4.6e-5 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Supply current after a ramp against the DC operating point (%) | at most 2 | 0 | 4.4e-4 | 7.2e-5 | 3.6e-5 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Core gain from the gates to the IF, core_gain (dB) | at least 6, the core's own row | 12.26 | 13.85 | 9.93 | 12.39 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold_core.toml`), commit e8d83d6 |
+| IIP3 at the source, tones at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | at least -10 | -2.641 | -5.217 | -1.103 | -2.857 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | IIP3 at the source, tones of -30 dBm at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | none, checks the model | +0.013 | - | - | - | extracted | `make twotone`, doc/results/twotone.csv |
-| Conversion gain at 2.440 GHz (dB) | none | 14.315 | 16.223 | 11.888 | 13.746 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Conversion gain at 2.440 GHz in the model bench (dB) | none | 14.405 | 16.340 | 11.979 | 13.777 | extracted | `signoff sim signoff/drifold.toml model --corner C` |
-| Model against transistors on conversion gain, magnitude of the difference (dB) | at most 0.5 | 0.091 | 0.117 | 0.092 | 0.032 | model | `signoff sim signoff/drifold.toml model --corner C` |
+| Conversion gain at 2.440 GHz (dB) | none | 17.134 | 18.919 | 14.308 | 16.643 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Conversion gain at 2.440 GHz in the model bench (dB) | none | 17.188 | 18.976 | 14.368 | 16.671 | extracted | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Model against transistors on conversion gain, magnitude of the difference (dB) | at most 0.5 | 0.054 | 0.057 | 0.059 | 0.028 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | Model against transistors across the band at 2.400, 2.440 and 2.4835 GHz, worst magnitude (dB) | none | 0.115 | 0.143 | 0.116 | 0.052 | model | `make model-band`, doc/results/model_band.csv |
 | IF offset after trim on the model, worst of 20 mismatch samples (mV) | none | 0.67 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
 | IF offset before trim on the model at midscale, worst of 20 mismatch samples (mV) | none | 10.87 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
-| Match voltage gain at 2.440 GHz, A_match | model parameter | 1.3136 | 1.3741 | 1.2304 | 1.2080 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Current into SP and SN over gate voltage at 2.440 GHz, Gdel (mS) | model parameter | 5.379 | 5.832 | 4.670 | 6.282 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF voltage over RF current into SP and SN, Zconv (ohm) | model parameter | 739.6 | 813.3 | 687.3 | 644.1 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF pole (MHz) | model parameter | 91.6 | 85.0 | 97.8 | 105.5 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Cubic term on the gate voltage, c3 (1/V^2) | model parameter | -3.749 | -5.453 | -3.098 | -4.525 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Sink current per side (mA) | model parameter | 0.522 | 0.514 | 0.533 | 0.526 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF offset at midscale, off0 (mV) | model parameter | -0.68 | -0.70 | -0.63 | -0.61 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| IF offset step per code, step (mV) | model parameter | 1.471 | 1.531 | 1.347 | 1.285 | model | `signoff sim signoff/drifold.toml model --corner C` |
-| Decoder bench failures, RTL and gate netlist around the model | 0 | 0 | - | - | - | model | `signoff sim signoff/drifold.toml logic` |
-| Decoder outputs unknown after the reset test | 0 | 0 | - | - | - | model | `signoff sim signoff/drifold.toml logic` |
-| Decoder routing violations, stock OpenROAD flow at sky130hd | 0 | 0 | - | - | - | layout | `signoff sim signoff/drifold.toml flow` |
-| Decoder setup slack, slow Liberty (ss, 100 C, 1.60 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 3.683 | - | - | - | extracted | `signoff sim signoff/drifold.toml flow` |
-| Decoder setup slack, fast Liberty (ff, -40 C, 1.95 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 5.296 | - | - | - | extracted | `signoff sim signoff/drifold.toml flow` |
-| Decoder hold slack, slow Liberty (ss, 100 C, 1.60 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 0.828 | - | - | - | extracted | `signoff sim signoff/drifold.toml flow` |
-| Decoder hold slack, fast Liberty (ff, -40 C, 1.95 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 0.363 | - | - | - | extracted | `signoff sim signoff/drifold.toml flow` |
+| Match voltage gain at 2.440 GHz, A_match | model parameter | 1.7829 | 1.8315 | 1.6861 | 1.6564 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Current into SP and SN over gate voltage at 2.440 GHz, Gdel (mS) | model parameter | 5.378 | 5.831 | 4.669 | 6.281 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF voltage over RF current into SP and SN, Zconv (ohm) | model parameter | 754.9 | 833.2 | 663.3 | 656.3 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF pole (MHz) | model parameter | 84.9 | 79.6 | 93.6 | 98.3 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Cubic term on the gate voltage, c3 (1/V^2) | model parameter | -3.813 | -6.507 | -2.999 | -4.647 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Sink current per side (mA) | model parameter | 0.521 | 0.515 | 0.533 | 0.523 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF offset at midscale, off0 (mV) | model parameter | -0.73 | -0.74 | -0.66 | -0.65 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| IF offset step per code, step (mV) | model parameter | 1.590 | 1.633 | 1.407 | 1.384 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder bench failures, RTL and gate netlist around the model | 0 | 0 | - | - | - | model | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder outputs unknown after the reset test | 0 | 0 | - | - | - | model | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder routing violations, stock OpenROAD flow at sky130hd | 0 | 0 | - | - | - | layout | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder setup slack, slow Liberty (ss, 100 C, 1.60 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 3.683 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder setup slack, fast Liberty (ff, -40 C, 1.95 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 5.296 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder hold slack, slow Liberty (ss, 100 C, 1.60 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 0.828 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
+| Decoder hold slack, fast Liberty (ff, -40 C, 1.95 V), 5 % derate, 10 ns virtual clock (ns) | at least 0 | 0.363 | - | - | - | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
 
 The decoder's routing violations are counted on its routed layout, and its slacks are timed on the
 routed netlist with the parasitics that the flow extracts. The model's IIP3 is the binding figure,
@@ -156,9 +155,9 @@ load estimates.
 |---|---|---|
 | drifold_core, drawn (about 182 x 148 um) | 26,840 | `drifold_core.area_um2` in the LVS report of `signoff run signoff/drifold_core.toml` |
 | trimdec, routed die (50 x 50 um, core 40 x 40 um) | 2,500 | die area in `flow/config.mk` |
-| match, 7,950 of MIM and 50 of resistor body, doubled | 16,001 | estimate from `netlist/match.spice` |
-| bias, 4,275 of MIM, 24 of resistor body and 43 of MOSFET, doubled | 8,684 | estimate from `netlist/bias.spice` |
-| Drifold macro | 54,025 (about 0.054 mm2) | estimate, the sum of the rows above |
+| match, 7,903 of MIM and 132 of resistor body, doubled | 16,072 | estimate from `netlist/match.spice` |
+| bias, 4,275 of MIM, 24 of resistor body and 44 of MOSFET, doubled | 8,685 | estimate from `netlist/bias.spice` |
+| Drifold macro | 54,097 (about 0.054 mm2) | estimate, the sum of the rows above |
 
 ![drifold_core](drifold_core.png)
 
@@ -172,7 +171,7 @@ at most 30 um a side, as the core does, with the same area.
 The noise figure is an estimate from .noise at the held switching states, because ngspice has no
 periodic noise analysis and its devices are silent in transient. It is not a periodic noise result.
 
-The match's inductors are off-chip lumped models of Q 12 (4.1 nH with 5.3 ohm of series loss), so
+The match's inductors are off-chip lumped models of Q 12 (6.1 nH with 7.8 ohm of series loss), so
 the S11, gain and noise figures hold for inductors of that quality. The match, the bias and the
 decoder are simulated as schematics with estimated wire loads.
 
@@ -183,10 +182,10 @@ line of each run's cells file says so.
 The transistor trim runs at tt only, with the code held at -40 and 85 C, and the supply power and
 input compression are judged at tt alone. The model's trim runs over the same 20 samples at tt.
 
-The stretch row for noise figure is unmet at ss_hot, at 14.71 dB against 14 dB on the extracted
-core. The termination alone costs about 3 dB, and gm is lowest at that corner. No attempt to lower
-it has been made yet, and it stands in the pending list. It is a stretch row, so it gates nothing.
+The stretch rows are met at every corner where they are run: the noise figure is 12.69 dB at
+ss_hot, its worst corner, since the termination was raised to 200 ohm a side behind the retuned
+L-section, and the input compression is -12.7 dBm at tt.
 
-The planted circuit fault that must pull the model's IIP3 under -10 dBm is not found yet. Bias slips
-that lift SP three times further than designed move the transistors' IIP3 to -5.7 dBm and the
-model's to -4.9 dBm, and none tried reaches the limit. It stands in the pending list.
+The planted circuit faults are caught by their figures. The sinks netlisted and drawn with 5 fingers
+for 25 pull the model's IIP3 to -18.7 to -20.2 dBm at the four corners, and the termination drawn
+ten times too long lifts S11 to -5.0 dB (the clean-clone CI run of commit e8d83d6).

@@ -134,6 +134,8 @@ VLOCM is 1.05 to 1.25 V, above the 0.9 to 1.0 V of the plan, because the replica
 threshold of this kit. SP stays at 0.30 to 0.45 V, since the replica stands on the resistor that sets
 it. The switch margin is least with the passives high at 85 C (0.10 V at ss_hot_high), where the
 load drops the most. The IF node does not limit there: conv_gain reads 15.9 dB at that crossing.
+These figures are for the first switches, 4/0.15 fingers. The offset section gives the same bench
+for the 4/0.3 fingers now drawn, whose least margin is 0.061 V at ss_hot_high.
 
 ## Trim DAC
 
@@ -295,6 +297,13 @@ capacitance than the extraction that the match was tuned on.
 
 The model's Norton error read -0.29 dB at tt after this change (-0.18 dB before), outside the
 0.2 dB of D1. The failure is in the Model section.
+
+### With the 0.3 um switches
+
+The offset section below lengthened the quad switches after this attempt. On the merged design, the
+clean-clone CI run of commit e8d83d6 reads an NF of 10.70, 9.01, 12.69 and 9.73 dB (tt, ss_cold,
+ss_hot, ff_cold), with the fixture's source at 290 K. The longer switches added 0.4 dB at ss_hot,
+and the row still holds with 1.3 dB to spare.
 
 ### Benches and faults touched
 
@@ -526,6 +535,19 @@ seed 2 reads -8.40 mV at midscale and trims at code 11 with 1.73 mV a code, so 1
 19 mV) are left in the same direction and 20 codes (about 35 mV) the other way. Before it, seed 19
 read -10.87 mV and trimmed at code 9 with 1.50 mV a code, which left 9 codes (about 13.5 mV).
 
+### The merged design over 40 seeds
+
+With the 200 ohm termination of the noise section merged, the same 40 seeds on the extracted core at
+commit e8d83d6 (`signoff sim signoff/drifold.toml trim --corner tt --samples 40 -j 6`, 70
+CPU-minutes) read a signed untrimmed standard deviation of 2.63 mV (2.54 mV over seeds 1 to 20), a
+mean of -1.19 mV and a worst of -8.46 mV (seed 2). The worst trimmed offset is 0.80 mV (seed 33),
+and the codes run from 11 to 18. The match moves the offset by less than 0.1 mV a seed.
+
+Seed 2 trims at code 11 with 1.73 mV a code (its readings at codes 16 and 8 are -8.46 and
++5.34 mV). Eleven codes, about 19 mV, are left in its direction and twenty, about 34 mV, the other
+way. That is what remains for the macro's own wiring: at the 0.94 mV a femtofarad of the
+self-mixing case, about 20 fF of unbalanced coupling from an LO line to a gate.
+
 ### Corners
 
 Extracted core at the four corners, after the change. The before column is the README's run at
@@ -609,22 +631,25 @@ column and the DAC's rail on a metal2 column right of cc.
 | Block | Size (um) | Matching drawn |
 |---|---|---|
 | gm | 154 x 36 | P side mirrored onto N about the centre line, the 80-finger tail between them; the gate MIMs over their own devices and the VP MIM over the tail |
-| cc | 154 x 21.5 | two rows of four 16 um MIM units, bottom plates (SP, SN) on the quad side |
+| cc | 154 x 21.5 | two rows of four 16 um MIM units, the bottom plates (SP, SN) of each side painted into one plate on the quad side |
 | sink | 40 x 10.96 | two rows of 25 reference fingers in one VSS ring |
-| quad | 40 x 19.61 | 2 x 2 cross (XM1 and XM4, XM2 and XM3 on the diagonals), nf 2 dummies at both row ends, LGP and LGN as a pair across |
+| quad | 40 x 19.61 | 2 x 2 cross (XM1 and XM4, XM2 and XM3 on the diagonals) of 4/0.3 fingers, nf 2 dummies at both row ends, LGP and LGN as a pair across |
 | load | 40 x 18.5 | dummy, XRPA, XRNB, XRNA, XRPB, dummy in one row (ABBA) |
 | dac | 75.69 x 86.4 | 4 x 8 unit array with a dummy row and column all round, NBD and NCD along the rows, references in five rows below |
 
-`signoff run signoff/drifold_core.toml` reports no DRC error in KLayout or Magic and an LVS match of
-159 devices and 75 ports; the dummies are dropped as shorted devices. `drifold_core.area_um2` is
-26,840. The gate of gm and the quad are far apart, and the extracted netlist holds no capacitance
-from LGP or LGN to GP or GN. The LO lines couple 1.83 and 1.84 fF (LGN) and 2.07 and 2.11 fF (LGP)
-to SP and SN, so their feedthrough stays balanced (`signoff extract signoff/drifold_core.toml
+`signoff run signoff/drifold_core.toml` reports no DRC error in KLayout or Magic and an LVS match
+(netgen: "Circuits match uniquely", 75 ports); the dummies are dropped as shorted devices.
+`drifold_core.area_um2` is 26,840. The gate of gm and the quad are far apart, and the extracted
+netlist holds no capacitance from LGP or LGN to GP or GN. With the 4/0.3 switches the LO lines
+couple 2.75 and 2.71 fF (LGP) and 2.43 and 2.41 fF (LGN) to SP and SN (1.83 to 2.11 fF with the
+first switches), so their feedthrough stays balanced (`signoff extract signoff/drifold_core.toml
 drifold_core`).
 
 The core's own row, core_gain, is the gain from the gates to the IF with the match and bias as
-schematic: 12.16 dB extracted against 13.09 dB on the schematic at tt (`signoff sim
-signoff/drifold_core.toml core_gain --corner tt`, with and without `--schematic`).
+schematic: 12.16 dB extracted against 13.09 dB on the schematic at tt with the first switches
+(`signoff sim signoff/drifold_core.toml core_gain --corner tt`, with and without `--schematic`).
+With the 4/0.3 switches it reads 12.26, 13.85, 9.93 and 12.39 dB at tt, ss_cold, ss_hot and ff_cold
+in the clean-clone CI run of e8d83d6. The core is driven at its gates, so the match does not enter.
 
 The core still lacks what the plan leaves out on purpose: the gm stacks have no dummies or common
 centroid, each nfet has its own VSS ring rather than one shared ring, and the DAC units are in plain
@@ -667,15 +692,22 @@ The offset is off0 at code 16 and falls by one step for every unit that the deco
 | off0, step | IF offset at codes 16, 15 and 17, LO on, no RF, averaged over 20 ns like a trim reading |
 
 The same command runs the whole circuit at -40 dBm for the gain that the model is compared with, so
-none of the parameters comes from that run. Run: `signoff sim signoff/drifold.toml model --corner C`
-(one corner a run, 6.5 minutes of one core).
+none of the parameters comes from that run. The figures below are from the model bench in the
+clean-clone CI run of commit e8d83d6 (`signoff run signoff/drifold.toml`), with the 200 ohm
+termination, the 0.3 um switches and Zconv taken with the gates held. One corner takes 3.3 to 3.6
+minutes of one core on a quiet machine (the sink fault's runs of the same CI run).
 
-| Corner | iip3_dbm | Model gain (dB) | Transistors (dB) | gain_error_db | Norton error (dB) | Gdel (mS) | Zconv (ohm) | fp (MHz) | c3 (1/V^2) | Sink (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.099 | 14.315 | 14.405 | 0.091 | -0.184 | 5.379 | 739.6 | 91.6 | -3.749 | 0.522 |
-| ss_cold | -1.929 | 16.223 | 16.340 | 0.117 | -0.227 | 5.832 | 813.3 | 85.0 | -5.453 | 0.514 |
-| ss_hot | 1.501 | 11.888 | 11.979 | 0.092 | -0.174 | 4.670 | 687.3 | 97.8 | -3.098 | 0.533 |
-| ff_cold | 0.015 | 13.746 | 13.777 | 0.032 | -0.121 | 6.282 | 644.1 | 105.5 | -4.525 | 0.526 |
+| Corner | iip3_dbm | Model gain (dB) | Transistors (dB) | gain_error_db | Norton error (dB) | A_match | Gdel (mS) | Zconv (ohm) | fp (MHz) | c3 (1/V^2) | Sink (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -2.641 | 17.134 | 17.188 | 0.054 | -0.158 | 1.783 | 5.378 | 754.9 | 84.9 | -3.813 | 0.521 |
+| ss_cold | -5.217 | 18.919 | 18.976 | 0.057 | -0.192 | 1.832 | 5.831 | 833.2 | 79.6 | -6.507 | 0.515 |
+| ss_hot | -1.103 | 14.308 | 14.368 | 0.059 | -0.146 | 1.686 | 4.669 | 663.3 | 93.6 | -2.999 | 0.533 |
+| ff_cold | -2.857 | 16.643 | 16.671 | 0.028 | -0.123 | 1.656 | 6.281 | 656.3 | 98.3 | -4.647 | 0.523 |
+
+Before the termination, switch and Norton changes (commit bffbff9, 250 ns transients) the same bench
+read an IIP3 of +0.099, -1.929, +1.501 and +0.015 dBm, gain errors of 0.091, 0.117, 0.092 and
+0.032 dB and Norton errors of -0.184, -0.227, -0.174 and -0.121 dB. The IIP3 fell by about the 2.7 dB
+that the match added to the gain.
 
 ### Failure: the Norton pair parted behind the 200 ohm termination
 
@@ -713,11 +745,12 @@ none of the parameters comes from that run. Run: `signoff sim signoff/drifold.to
 ### Norton pair (D1)
 
 The Norton error is Gdel x Zconv at 10 MHz against V_IF over V(GP,GN) of the gate-driven run 10 dB
-under the compression level, from the same model run. It reads -0.184 dB at tt, inside the 0.2 dB
-that D1 asks for, and -0.23 dB at ss_cold. The pair reads low at every corner, so some of the cc
-current's path is still missed. The model's gain error stays under 0.12 dB because A_match from the
-held-state .ac reads about 0.1 dB above the gate voltage of the running circuit, which cancels part
-of it. We keep both readings in the model bench's output to watch them.
+under the compression level, from the same model run. With Zconv taken at held gates (the failure
+above) it reads -0.158 dB at tt and -0.123 to -0.192 dB at the four corners, inside the 0.2 dB that
+D1 asks for (CI run of e8d83d6). The pair still reads low at every corner. The model's gain error
+is 0.03 to 0.06 dB, because A_match from the held-state .ac reads about 0.1 dB above the gate voltage
+of the running circuit, which cancels most of the rest. We keep both readings in the model bench's
+output to watch them.
 
 ### Range checks (E5)
 
@@ -926,6 +959,20 @@ The sinks then carry a fifth of their current, so each pair clips at a fifth of 
 the compression level falls from -18.7 to -32.4 dBm. The model follows the transistors within
 0.21 dB on gain, and its IIP3 falls 18.4 dB, well under the -10 dBm limit.
 
+In the clean-clone CI run of commit e8d83d6 (with the 200 ohm termination and the 0.3 um switches)
+signoff planted the fault, rebuilt the layout and reran the iip3 row, which failed at every corner
+as it should:
+
+| Corner | Sink (mA) | c3 (1/V^2) | Model gain (dB) | Transistors (dB) | Model IIP3 (dBm) |
+|---|---|---|---|---|---|
+| tt | 0.1059 | -39.42 | 13.919 | 13.914 | -19.655 |
+| ss_cold | 0.1043 | -50.98 | 16.066 | 16.032 | -20.190 |
+| ss_hot | 0.1094 | -29.36 | 11.156 | 11.147 | -18.701 |
+| ff_cold | 0.1062 | -47.35 | 13.268 | 13.294 | -19.902 |
+
+Every parameter stayed inside the model bench's bounds (E5), so the bench printed its figures and
+the row failed on them, not on an error.
+
 Before this slip was found, nine slips in the bias and on the core's instance were tried at tt. Each
 row is one `signoff sim signoff/drifold.toml model --corner tt` on a scratch copy with the slip, and
 the transistor two-tone is `signoff sim signoff/drifold.toml twotone --corner tt` on the same copy.
@@ -993,29 +1040,40 @@ two-valued and does not compare unknown states, which the reset test covers.
   moved cg_db by -0.02 dB (15.074 against 15.096 dB). conv_gain now takes 2 min 56 s at tt
   (`signoff sim signoff/drifold.toml conv_gain --corner tt`).
 
-### CPU time (R8)
+### CPU time (R8, E4)
 
-From the run folders of `make check` through `.ci/run` on a clean clone of commit 3ab5514, as the time
-from a run's first file to its last. Every run is one ngspice thread on its own core, so the time is
-close to its CPU time. The whole `.ci/run` took 17.7 minutes of wall time on 8 cores.
+From the run folders of `.ci/run` (`make check`) on a clean clone of commit e8d83d6 with an empty
+HOME, as the time from a run's first file to its last. Every run is one ngspice thread. The two
+configurations ran side by side, `signoff/drifold.toml` with `-j 8` and `signoff/drifold_core.toml`
+with `-j 3`, so for the first 8 minutes 11 runs shared the 8 cores, and a run of that phase reads up
+to 1.6 times its CPU time: the model bench took 5.6 to 5.8 minutes a corner there and 3.3 to 3.6
+minutes in the fault phase, where it ran two at a time.
 
 | Bench (configuration) | Runs | Each (min) | In all (min) |
 |---|---|---|---|
-| conv_gain | 4 corners | 4.9 to 5.4 | 20.6 |
-| trim | 20 samples | 1.5 to 1.9 | 34.5 |
-| core_gain (drifold_core) | 4 corners | 3.1 to 3.7 | 13.7 |
-| p1db | tt | 4.4 | 4.4 |
-| stability | 4 corners | 0.6 to 0.7 | 2.6 |
-| s11, nf, startup | 4 corners each | 0.1 to 0.2 | 1.5 |
+| conv_gain | 4 corners | 6.1 to 6.7 | 25.9 |
+| trim | 20 samples | 1.3 to 1.9 | 31.1 |
+| model | 4 corners | 5.6 to 5.8 | 22.6 |
+| model with the sink fault (fault) | 4 corners | 3.3 to 3.6 | 13.7 |
+| core_gain (drifold_core) | 4 corners | 3.1 to 5.0 | 17.4 |
+| p1db | tt | 3.7 | 3.7 |
+| stability | 4 corners | 0.5 | 2.0 |
+| s11, nf, startup | 4 corners each | 0.1 | 1.1 |
+| s11 with the termination fault (fault) | 4 corners | 0.1 | 0.4 |
 | power | tt | 0.4 | 0.4 |
-| model (commit bffbff9) | 4 corners | 7.3 to 7.6 | 29.8 |
+| flow, logic and the logic fault | once each | 0.1 to 0.8 | 1.0 |
 
-The benches come to 78 CPU-minutes on the extracted core. The model bench added 30 CPU-minutes at
-commit bffbff9, and the flow and logic benches about 1 minute. The whole `.ci/run` on a clean clone
-of bffbff9 with an empty HOME took 18.6 minutes of wall time, with both configurations in SIGNOFF
-PASS and 71 tests passing. The LO at 2.420 GHz case runs on the
-schematic in the tests (2.2 minutes), the s11 fault reruns s11 at four corners, and the layout fault
-reruns LVS (10 s).
+The runs come to 119 minutes in all. The whole `.ci/run` took 22.8 minutes of wall time: the build
+and the 96 tests 2.1 minutes (most of it the LO at 2.420 GHz case), then both configurations side by
+side. `signoff/drifold_core.toml` was done after 8.1 minutes (DRC 10 s, LVS 4 s, extraction 4 s,
+core_gain 474 s, its layout fault 10 s). `signoff/drifold.toml` took 13.5 minutes for its rows and
+7.2 minutes for its three faults, which signoff runs after the rows. The sink fault's four model
+runs ran two at a time, so that phase used under two cores.
+
+Before this change (commit bffbff9), the configurations ran one after the other and the model bench
+stopped its transients at 250 ns. Its four corners took 7.3 to 7.6 minutes each, and the whole
+`.ci/run` 18.6 minutes without the sink fault. With the fault at the old length, the model bench's
+eight runs alone would have added about 60 CPU-minutes to a run that kept under 5 cores busy.
 
 ### Failure: the extracted core ran two to three times slower
 
