@@ -55,15 +55,19 @@ holds Magic's extraction of drifold_core (its first line says so).
 Both configurations end in SIGNOFF PASS. `signoff/drifold_core.toml` reports no DRC error in
 KLayout or Magic, an LVS match, its row at the four corners and its layout fault caught by LVS.
 `signoff/drifold.toml` meets all 17 rows and catches its three planted faults, each by its row's
-figure: the termination drawn ten times too long (s11, -5.0 dB at worst), the sinks netlisted and
+figure: the termination entered ten times too long (s11, -5.0 dB at worst), the sinks netlisted and
 drawn with 5 fingers for 25 (the model's IIP3, -18.7 to -20.2 dBm) and the decoder's compare turned
 from > to >= (the logic bench). `signoff/pending` is empty, so the macro as specified is signed off.
 
-The sweeps that are too long for CI, on the same design:
+The sweeps that are too long for CI ran on commit 435bc47, whose circuit and benches are those of
+e8d83d6:
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-SWEEP_ROWS
+| Model against transistors, 2.400 to 2.4835 GHz (model_band) | printed | 0.083 dB | 0.090 dB | 0.097 dB | 0.048 dB | `make model-band` |
+| IIP3 at the source, transistor two-tone (twotone) | printed, within 1 dB of the model | -2.75 dBm (model -2.64 dBm) | | | | `make twotone` |
+| Offset after trim on the model, worst of 20 seeds (model_trim) | printed | 0.76 mV | | | | `make model-trim` |
+| Offset after trim on transistors, worst of the same 20 seeds (trim) | at most 3 mV | 0.79 mV | | | | `make model-trim` |
 
 The sweeps record what each run printed in `doc/results/`, with the command and commit. The
 datasheet, `doc/datasheet.md`, gives every figure with its corner, its kind (model, schematic or

@@ -95,13 +95,13 @@ the flow times its own slow and fast Liberty corners.
 | Supply current after a ramp against the DC operating point (%) | at most 2 | 0 | 4.4e-4 | 7.2e-5 | 3.6e-5 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | Core gain from the gates to the IF, core_gain (dB) | at least 6, the core's own row | 12.26 | 13.85 | 9.93 | 12.39 | extracted | `.ci/run` (`make check`, `signoff run signoff/drifold_core.toml`), commit e8d83d6 |
 | IIP3 at the source, tones at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | at least -10 | -2.641 | -5.217 | -1.103 | -2.857 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
-| IIP3 at the source, tones of -30 dBm at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | none, checks the model | +0.013 | - | - | - | extracted | `make twotone`, doc/results/twotone.csv |
+| IIP3 at the source, tones of -30 dBm at 2.440 and 2.445 GHz, LO at 2.430 GHz (dBm) | none, checks the model | -2.745 | - | - | - | extracted | `make twotone` at commit 435bc47, doc/results/twotone.csv |
 | Conversion gain at 2.440 GHz (dB) | none | 17.134 | 18.919 | 14.308 | 16.643 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | Conversion gain at 2.440 GHz in the model bench (dB) | none | 17.188 | 18.976 | 14.368 | 16.671 | extracted | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | Model against transistors on conversion gain, magnitude of the difference (dB) | at most 0.5 | 0.054 | 0.057 | 0.059 | 0.028 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
-| Model against transistors across the band at 2.400, 2.440 and 2.4835 GHz, worst magnitude (dB) | none | 0.115 | 0.143 | 0.116 | 0.052 | model | `make model-band`, doc/results/model_band.csv |
-| IF offset after trim on the model, worst of 20 mismatch samples (mV) | none | 0.67 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
-| IF offset before trim on the model at midscale, worst of 20 mismatch samples (mV) | none | 10.87 | - | - | - | model | `make model-trim`, doc/results/model_trim.csv |
+| Model against transistors across the band at 2.400, 2.440 and 2.4835 GHz, worst magnitude (dB) | none | 0.083 | 0.090 | 0.097 | 0.048 | model | `make model-band` at commit 435bc47, doc/results/model_band.csv |
+| IF offset after trim on the model, worst of 20 mismatch samples (mV) | none | 0.76 | - | - | - | model | `make model-trim` at commit 435bc47, doc/results/model_trim.csv |
+| IF offset before trim on the model at midscale, worst of 20 mismatch samples (mV) | none | 8.46 | - | - | - | model | `make model-trim` at commit 435bc47, doc/results/model_trim.csv |
 | Match voltage gain at 2.440 GHz, A_match | model parameter | 1.7829 | 1.8315 | 1.6861 | 1.6564 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | Current into SP and SN over gate voltage at 2.440 GHz, Gdel (mS) | model parameter | 5.378 | 5.831 | 4.669 | 6.281 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
 | IF voltage over RF current into SP and SN, Zconv (ohm) | model parameter | 754.9 | 833.2 | 663.3 | 656.3 | model | `.ci/run` (`make check`, the model bench in `signoff run signoff/drifold.toml`), commit e8d83d6 |
@@ -187,5 +187,5 @@ ss_hot, its worst corner, since the termination was raised to 200 ohm a side beh
 L-section, and the input compression is -12.7 dBm at tt.
 
 The planted circuit faults are caught by their figures. The sinks netlisted and drawn with 5 fingers
-for 25 pull the model's IIP3 to -18.7 to -20.2 dBm at the four corners, and the termination drawn
+for 25 pull the model's IIP3 to -18.7 to -20.2 dBm at the four corners, and the termination entered
 ten times too long lifts S11 to -5.0 dB (the clean-clone CI run of commit e8d83d6).

@@ -513,6 +513,13 @@ Run: `signoff sim benches/crossings.toml headroom --corner C --schematic`.
 VLOCM rose by 17 to 81 mV against L 0.15, since the longer replica needs more gate drive, and SP stayed within
 0.30 to 0.44 V.
 
+The two crossings with the least switch margin were run on the merged design (the 200 ohm
+termination with these switches, commit 435bc47, extracted core, `signoff sim benches/crossings.toml
+conv_gain --corner ss_hot_high,ff_hot_high`). The conversion gain reads 16.85 dB at ss_hot_high and
+16.92 dB at ff_hot_high, with the IF at 9.9999 and 9.9963 MHz, so the IF node does not limit where
+the margin is least. S11 at the five crossings reads -19.1 to -19.7 dB (`signoff sim
+benches/crossings.toml s11 --corner C`, commit 5542726).
+
 ### Trim over 40 seeds
 
 Run: `signoff sim signoff/drifold.toml trim --corner tt --samples 40`, on the extracted core.
@@ -538,10 +545,11 @@ read -10.87 mV and trimmed at code 9 with 1.50 mV a code, which left 9 codes (ab
 ### The merged design over 40 seeds
 
 With the 200 ohm termination of the noise section merged, the same 40 seeds on the extracted core at
-commit e8d83d6 (`signoff sim signoff/drifold.toml trim --corner tt --samples 40 -j 6`, 70
-CPU-minutes) read a signed untrimmed standard deviation of 2.63 mV (2.54 mV over seeds 1 to 20), a
-mean of -1.19 mV and a worst of -8.46 mV (seed 2). The worst trimmed offset is 0.80 mV (seed 33),
-and the codes run from 11 to 18. The match moves the offset by less than 0.1 mV a seed.
+commit 5542726, whose circuit and benches are those of e8d83d6 (`signoff sim signoff/drifold.toml
+trim --corner tt --samples 40 -j 6`, 70 CPU-minutes) read a signed untrimmed standard deviation of
+2.63 mV (2.54 mV over seeds 1 to 20), a mean of -1.19 mV and a worst of -8.46 mV (seed 2). The worst
+trimmed offset is 0.80 mV (seed 33), and the codes run from 11 to 18. The match moves the offset by
+less than 0.1 mV a seed.
 
 Seed 2 trims at code 11 with 1.73 mV a code (its readings at codes 16 and 8 are -8.46 and
 +5.34 mV). Eleven codes, about 19 mV, are left in its direction and twenty, about 34 mV, the other
@@ -932,10 +940,11 @@ fault at tt, not repeated here, gave -18.32 dBm and 0.214 dB.
 
 `benches/twotone.sp` drives the whole circuit with two tones of -30 dBm at 2.440 and 2.445 GHz, as
 Norton currents across the fixture's 50 ohm, and reads the tones and the products at 5 and 20 MHz over
-one 200 ns period of their spacing after 250 ns. At tt the transistors give an IIP3 of +0.013 dBm
-and the model +0.099 dBm, 0.09 dB apart against the 1 dB of R2 (`make twotone`). The products sit
-60 dB under the tones at -30 dBm, so the sweep stays in the third-order region below the clip, which
-starts near -21 dBm a tone.
+one 200 ns period of their spacing after 250 ns. At tt the transistors give an IIP3 of -2.745 dBm
+and the model -2.641 dBm, 0.10 dB apart against the 1 dB of R2 (`make twotone` at commit 435bc47).
+The products sit 55 dB under the tones at -30 dBm, so the sweep stays in the third-order region
+below the clip, which starts near -24 dBm a tone with the 200 ohm termination. With the first match
+(commit bffbff9) the two read +0.013 and +0.099 dBm.
 
 ### Circuit fault for the model (E7)
 
