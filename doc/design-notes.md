@@ -928,13 +928,14 @@ the iip3 row is missed, as the fault needs.
 The four runs took 326, 340, 268 and 289 s of user time. A run of the 250 ns bench with the same
 fault at tt, not repeated here, gave -18.32 dBm and 0.214 dB.
 
-### Not run
+### The sweeps on the shorter bench
 
-- `model_band` and `model_trim` were not run. Both were sourced with their simulations replaced by
-  stubs, which took them through their whole call path. With a stubbed transistor gain 3.7 dB from
-  the model's, `model_band` stops with the gain error.
-- The shorter bench was not run with mismatch seeds, and the fault was not run on the 250 ns bench
-  here.
+When the transients were shortened, `model_band` and `model_trim` were only sourced with their
+simulations replaced by stubs, which took them through their whole call path (with a stubbed
+transistor gain 3.7 dB from the model's, `model_band` stops with the gain error). Both later ran in
+full on the merged design at commit 435bc47 (`make model-band`, `make model-trim`): the band error is
+0.048 to 0.097 dB over the four corners, and the model trims the 20 seeds to 0.76 mV at worst
+against 0.79 mV on the transistors.
 
 ### Two-tone (R2)
 
