@@ -171,12 +171,12 @@ design notes.
      - gm_op at tt, 1.62 and 1.98 V, before and after, and at the corners and crossings
      - fixed
    * - E1
-     - With drifold itself as the flat extracted leaf of `signoff/drifold.toml`, the trim and model
+     - With drifold itself as the flat extracted leaf of ``signoff/drifold.toml``, the trim and model
        benches find no drifold_core in the netlist, include the hierarchy files after it and define
        drifold twice over children that no file holds, and the model bench's probe of SP drives an
        isolated node. trim, iip3 and model_gain would be voided at every corner.
      - blocks three locked rows once the macro is drawn
-     - `signoff/drifold.toml` keeps its leaves (match, drifold_core and bias each with its layout,
+     - ``signoff/drifold.toml`` keeps its leaves (match, drifold_core and bias each with its layout,
        the level above included by the decks). The flat macro is judged only in a configuration
        of its own, by a deck that includes no hierarchy file, and SP and SN stay labelled where the
        benches probe them.
@@ -189,14 +189,14 @@ design notes.
        operating point is singular, and a crash is no catch.
      - blocks the planted faults
      - A circuit fault in a drawn block patches the block's netlist and its layout script together
-       (a wrong size, drawn as designed), with `make layout` as its build. GP, GN, LGP, LGN, XP, XN,
+       (a wrong size, drawn as designed), with ``make layout`` as its build. GP, GN, LGP, LGN, XP, XN,
        SP, SN and VP are labelled on metal in each top cell that holds them.
      - each circuit fault caught by its row's figure, with the probed nets present in the
        extracted netlist of the fault's copy
      - done for the sink fault (E7); planned for the termination fault once the match is drawn
    * - E3
      - With the inductors on the board between the 50 ohm source and RFP, s11's reflection read at
-       RFP is the pin's, not the source plane's, and |gamma| reads above 1. The two-tone's Norton
+       RFP is the pin's, not the source plane's, and the magnitude of gamma reads above 1. The two-tone's Norton
        tones at RFP see the wrong impedance and IIP3 reads about 4.5 dB low.
      - voids s11 and the two-tone agreement once the inductors leave the match
      - The fixture names the board node after the source resistors (RFAP, RFAN), s11 reads there and
@@ -208,12 +208,12 @@ design notes.
      - The plan counted CPU, but the configurations ran one after another and kept under 5 cores
        busy. The new model fault reruns the 7.5 CPU-minute model bench at four corners.
      - breaks the 30-minute CI aim
-     - The two configurations run side by side in `make check`, each in its own folder under
+     - The two configurations run side by side in ``make check``, each in its own folder under
        build/signoff/. The model bench's transients stop at 120 ns instead of 250 ns, with
        iip3_dbm and gain_error_db within 0.05 dB of the 250 ns figures at every corner.
      - the clean-clone CI run in the design notes (Simulation time), with each bench's CPU time
        from the signoff logs
-     - fixed, the whole `.ci/run` on a clean clone of e8d83d6 with an empty HOME took 22.8 minutes
+     - fixed, the whole ``.ci/run`` on a clean clone of e8d83d6 with an empty HOME took 22.8 minutes
        of wall time with the sink fault, against the 25-minute aim; the model bench takes 3.3 to 3.6
        minutes a corner on a quiet core
    * - E5
@@ -246,9 +246,9 @@ design notes.
      - Nine bias slips left the model's IIP3 at -4.9 dBm or above, so the specification's circuit
        fault that must move a model figure was not built.
      - a part of the specification not built
-     - `tests/faults/sink_fingers.patch` enters and draws each sink with 5 fingers for 25, in
-       `netlist/sink.spice` and `layout/sink.tcl` together, so LVS matches. The sink's finger count
+     - ``tests/faults/sink_fingers.patch`` enters and draws each sink with 5 fingers for 25, in
+       ``netlist/sink.spice`` and ``layout/sink.tcl`` together, so LVS matches. The sink's finger count
        is one setting of its layout script.
-     - the fault in `signoff/drifold.toml`, caught by spec:iip3 at sign-off
+     - the fault in ``signoff/drifold.toml``, caught by spec:iip3 at sign-off
      - fixed, caught in the clean-clone CI run of e8d83d6 with the model's IIP3 at -18.7 to
        -20.2 dBm over the four corners, LVS matching and every parameter inside the E5 bounds
