@@ -273,14 +273,21 @@ proc ::model::injection {folder} {
 
 # The core's compression with the LO on, referred to the gates, at a level
 # under the clip and one 10 dB below it.
+# Gate amplitude of the compression run, a fraction of the level at which a side's RF current
+# reaches its sink current.
+proc ::model::compression_gate {parameters} {
+    variable rfHz
+    variable clipFraction
+    return [expr {$clipFraction * [dict get $parameters isink] / [table_value [dict get $parameters gdel] $rfHz]}]
+}
+
 proc ::model::compression {folder small} {
     variable rfHz
     variable loHz
-    variable clipFraction
     variable smallBelow
     variable stopTime
     variable readSpan
-    set gate [expr {$clipFraction * [dict get $small isink] / [table_value [dict get $small gdel] $rfHz]}]
+    set gate [compression_gate $small]
     set largeDbm [measure::source_dbm [expr {$gate / [table_value [dict get $small a_match] $rfHz]}]]
     set levels [list small [expr {$largeDbm - $smallBelow}] large $largeDbm]
     set body [list ".options klu" ".save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn)" ".control"]
@@ -366,7 +373,7 @@ proc ::model::write_params {path parameters} {
     variable fileNames
     set lines [list "# Drifold model parameters, written by benches/model.tcl from its block runs" \
                    [format "# corner %s, seed %s" [setting SIGNOFF_CORNER] \
-                        [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]]]
+                        [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]]]
     foreach {frequency value} [dict get $parameters a_match] {
         lappend lines [format "a_match %.6e %.9e" $frequency $value]
     }
@@ -440,8 +447,6 @@ proc ::model::bounded {name value unit low high} {
 # The bench checks the sink current and Gdel as soon as they are read, because the
 # compression run's level is set from them.
 proc ::model::check_parameters {parameters {keys {isink gdel zconv c3}}} {
-    variable rfHz
-    variable clipFraction
     variable isinkLow
     variable isinkHigh
     variable gdelLow
@@ -477,14 +482,12 @@ proc ::model::check_parameters {parameters {keys {isink gdel zconv c3}}} {
         return
     }
 
-    set isink [dict get $parameters isink]
-    set rows [dict get $parameters gdel]
     set c3 [dict get $parameters c3]
     bounded c3 $c3 /V^2 "" ""
     if {!($c3 < 0)} {
         error [format "model bench: c3 = %.4g /V^2, not below its bound of 0, so the stage does not compress" $c3]
     }
-    set gate [expr {$clipFraction * $isink / [table_value $rows $rfHz]}]
+    set gate [compression_gate $parameters]
     set cubic [expr {abs($c3) * $gate * $gate}]
     if {!($cubic <= $cubicHigh)} {
         error [format "model bench: c3 = %.4g /V^2 gives |c3| v^2 = %.4g at the compression run's %.4g V, above its bound of %.4g" \
@@ -577,7 +580,7 @@ proc ::model::parameters {folder} {
     set offset [offsets $folder]
     set parameters [dict merge $small $injected $compressed $offset]
     write_params [file join $folder model.params] $parameters
-    check_parameters $parameters
+    check_parameters $parameters {zconv c3}
     return $parameters
 }
 

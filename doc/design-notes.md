@@ -937,6 +937,15 @@ full on the merged design at commit 435bc47 (`make model-band`, `make model-trim
 0.048 to 0.097 dB over the four corners, and the model trims the 20 seeds to 0.76 mV at worst
 against 0.79 mV on the transistors.
 
+### Failure: a sweep record said "with uncommitted changes" on a clean checkout
+
+- Seen: `make model-band` and `make twotone`, run side by side in a fresh clone of e8d83d6, wrote
+  `doc/results/model_band.csv` marked "at commit e8d83d6 with uncommitted changes".
+- Cause: `scripts/record.tcl` marked a record whenever `git status` showed a tracked change, and the
+  other sweep had just rewritten its own record in `doc/results/`.
+- Fix: the check leaves `doc/results/` out. The sweeps were run again in a fresh clone of 435bc47,
+  and every record there names that commit alone.
+
 ### Two-tone (R2)
 
 `benches/twotone.sp` drives the whole circuit with two tones of -30 dBm at 2.440 and 2.445 GHz, as
