@@ -1089,6 +1089,10 @@ core_gain 474 s, its layout fault 10 s). `signoff/drifold.toml` took 13.5 minute
 7.2 minutes for its three faults, which signoff runs after the rows. The sink fault's four model
 runs ran two at a time, so that phase used under two cores.
 
+A second clean-clone `.ci/run` at commit 2e067db, after the model bench's range check was tidied,
+took 21.3 minutes, passed the same 96 tests and read the same model figures at every corner; both
+configurations ended in SIGNOFF PASS with all four faults caught.
+
 Before this change (commit bffbff9), the configurations ran one after the other and the model bench
 stopped its transients at 250 ns. Its four corners took 7.3 to 7.6 minutes each, and the whole
 `.ci/run` 18.6 minutes without the sink fault. With the fault at the old length, the model bench's
