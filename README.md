@@ -89,7 +89,7 @@ views of the macro, the areas and the plots.
 | VDD, VSS | supply | 1.62 to 1.98 V, on the outer (VDD) and inner (VSS) rings |
 | RFP, RFN | input | RF, 100 ohm differential through a 6.1 nH board inductor of Q 12 in each line, DC-blocked in the match |
 | LOP, LON | input | LO sine, AC-coupled and high impedance |
-| IFP, IFN | output | IF, DC-coupled near VDD - 0.55 V |
+| IFP, IFN | output | IF, DC-coupled, near VDD - 0.55 V at tt. The level is the drop across the 1 kohm loads and follows their resistor corner and the sink current |
 | IREF | input | 20 uA into the pin from a source at VDD |
 | TRIM4..TRIM0 | input | static trim code at CMOS levels, 16 is midscale; a higher code lowers V(IFP,IFN) |
 
