@@ -48,18 +48,24 @@ test: build
 	tclsh tests/all.tcl
 
 # The tests and every configuration in signoff/ run side by side, each configuration in its own
-# build/signoff/NAME/, and the status is the worst of them. The cores each run may use are set by
-# name; the short block runs take one.
+# build/signoff/NAME/, and the status is the worst of them. A bench's time-out holds only while its
+# run has a core to itself, so the runs never outnumber the cores. They go in three lanes: the whole
+# circuit takes all cores but two (its three faults then take two each), the flat macro takes one,
+# and the tests and the other blocks take turns on the last.
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
-JOBS := drifold=8 drifold_macro=4 drifold_core=3
-jobs = $(or $(patsubst $(1)=%,%,$(filter $(1)=%,$(JOBS))),1)
+MAIN := drifold
+SECOND := drifold_macro
+OTHERS := $(filter-out $(MAIN) $(SECOND),$(CONFIGS))
+MAIN_JOBS := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : 2 )))
 
 check: build
-	status=0; runs=; \
-	tclsh tests/all.tcl > build/check_tests.log 2>&1 & runs="$$runs $$!"; \
-	$(foreach config,$(CONFIGS),$(SIGNOFF) run signoff/$(config).toml -j $(call jobs,$(config)) \
-		> build/check_$(config).log 2>&1 & runs="$$runs $$!"; ) \
-	for run in $$runs; do wait $$run || status=1; done; \
+	status=0; \
+	run() { $(SIGNOFF) run signoff/$$1.toml -j $$2 > build/check_$$1.log 2>&1; }; \
+	run $(MAIN) $(MAIN_JOBS) & main=$$!; \
+	run $(SECOND) 1 & second=$$!; \
+	{ others=0; tclsh tests/all.tcl > build/check_tests.log 2>&1 || others=1; \
+	  for config in $(OTHERS); do run $$config 1 || others=1; done; exit $$others; } & rest=$$!; \
+	for lane in $$main $$second $$rest; do wait $$lane || status=1; done; \
 	cat build/check_tests.log; echo; \
 	for config in $(CONFIGS); do cat build/check_$$config.log; echo; done; \
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no rows)"; fi; exit $$status

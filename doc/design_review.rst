@@ -263,3 +263,12 @@ design notes.
      - the fault in ``signoff/drifold.toml``, caught by spec:iip3 at sign-off
      - fixed, caught in the clean-clone CI run of e8d83d6 with the model's IIP3 at -18.7 to
        -20.2 dBm over the four corners, LVS matching and every parameter inside the E5 bounds
+   * - E8
+     - ``make check`` started 17 runs on 8 cores, so a run took about twice its CPU time. On
+       machines twice as slow as at aa15b24, the model bench at tt missed its 20-minute time-out in
+       CI on 72a862a.
+     - fails CI
+     - Three lanes that never start more runs than the machine has cores; the time-out stays at
+       20 minutes.
+     - the clean-clone CI run in the design notes (Simulation time)
+     - open until that run passes

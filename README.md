@@ -127,9 +127,11 @@ Two commands do all the set-up on a fresh machine:
   (conv_gain, power, s11, nf, p1db, stability, startup) on the extracted blocks, and prints each
   bench's figures.
 - `make check` builds everything from source and runs the tests in `tests/` and `signoff run` on
-  every configuration in `signoff/` side by side: `drifold.toml` (every locked row and the circuit
-  and logic faults), `drifold_core.toml`, `match.toml` and `bias.toml` (each drawn block alone, with
-  DRC, LVS and its own rows) and `drifold_macro.toml` (the flat macro with its LEF). It prints
+  every configuration in `signoff/`: `drifold.toml` (every locked row and the circuit and logic
+  faults), `drifold_core.toml`, `match.toml` and `bias.toml` (each drawn block alone, with DRC, LVS
+  and its own rows) and `drifold_macro.toml` (the flat macro with its LEF). They run side by side in
+  three lanes that never start more runs than the machine has cores: `drifold.toml` on all cores but
+  two, the flat macro on one, and the tests and the three blocks in turn on the last. It prints
   `signoff/pending`, and its status is the worst of the runs. `.ci/run` installs what it needs and
   calls it.
 

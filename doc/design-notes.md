@@ -1337,3 +1337,20 @@ and 116 CPU-minutes, passed the same 99 tests, and every configuration ended in 
 - Fix: every transient deck and the trim deck select KLU (`.options klu`). core_gain at tt took
   3 min 34 s with the same 12.155 dB, and the trim samples kept their readings to the printed digit.
   The .noise deck keeps the default solver, because KLU breaks .noise.
+
+### Failure: the model bench timed out in CI
+
+- Seen: CI's `.ci/run` on 72a862a, a change to the documents alone, failed after 71 minutes. At
+  tt the model bench had not finished within its 20-minute time-out, so iip3 and model_gain had no
+  value, and the sink fault could catch nothing, since spec:iip3 failed without it too. A clean-clone
+  `.ci/run` of the same commit on this machine passed in 61 minutes, with the model's four corners
+  at 17.2 to 17.5 minutes each.
+- Cause: `make check` started 17 runs on the 8 cores (`drifold.toml` with `-j 8`, the macro with
+  `-j 4`, the core with `-j 3`, match, bias and the tests' case), so a run of the first phase took
+  about twice its CPU time. The machines also ran about twice as slow as at aa15b24: the model bench
+  alone at tt took 9.0 minutes (`signoff sim signoff/drifold.toml model --corner tt -j 1`), where the
+  sink fault's model runs at aa15b24 took 4.4 minutes each.
+- Fix: `make check` runs in three lanes that never start more runs than the machine has cores:
+  `drifold.toml` on all cores but two (6 of 8, and its three faults take two each), the flat macro
+  on one, and the tests, bias, core and match in turn on the last. Each run then has a core to
+  itself, and the model's time-out stays at 20 minutes.
