@@ -1354,3 +1354,9 @@ and 116 CPU-minutes, passed the same 99 tests, and every configuration ended in 
   `drifold.toml` on all cores but two (6 of 8, and its three faults take two each), the flat macro
   on one, and the tests, bias, core and match in turn on the last. Each run then has a core to
   itself, and the model's time-out stays at 20 minutes.
+- Run: `.ci/run` on a clean clone of 312a1b2 with an empty HOME and the locked files beside it took
+  55.9 minutes of wall time and 276 CPU-minutes. The model's four corners took 9.8 to 11.9 minutes
+  each with the rows, and 7.4 to 7.9 with the sink fault, two at a time. The macro's lane ended
+  after 20 minutes and the tests' and blocks' lane after 27; the whole circuit's rows took 37.4
+  minutes and its faults 16.2. The 99 tests passed, every configuration ended in SIGNOFF PASS, and
+  `signoff/pending` has no rows.
