@@ -49,14 +49,14 @@ test: build
 
 # The tests and every configuration in signoff/ run side by side, each configuration in its own
 # build/signoff/NAME/, and the status is the worst of them. A bench's time-out holds only while its
-# run has a core to itself, so the runs never outnumber the cores. They go in three lanes: the whole
-# circuit takes all cores but two (its three faults then take two each), the flat macro takes one,
-# and the tests and the other blocks take turns on the last.
+# run has a core to itself, so on three cores or more the runs never outnumber the cores. They go in
+# three lanes: the whole circuit takes all cores but two (on 8, its three faults then take two each),
+# the flat macro takes one, and the tests and the other blocks take turns on the last.
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 MAIN := drifold
 SECOND := drifold_macro
 OTHERS := $(filter-out $(MAIN) $(SECOND),$(CONFIGS))
-MAIN_JOBS := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : 2 )))
+MAIN_JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
 
 check: build
 	status=0; \

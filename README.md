@@ -130,10 +130,10 @@ Two commands do all the set-up on a fresh machine:
   every configuration in `signoff/`: `drifold.toml` (every locked row and the circuit and logic
   faults), `drifold_core.toml`, `match.toml` and `bias.toml` (each drawn block alone, with DRC, LVS
   and its own rows) and `drifold_macro.toml` (the flat macro with its LEF). They run side by side in
-  three lanes that never start more runs than the machine has cores: `drifold.toml` on all cores but
-  two, the flat macro on one, and the tests and the three blocks in turn on the last. It prints
-  `signoff/pending`, and its status is the worst of the runs. `.ci/run` installs what it needs and
-  calls it.
+  three lanes that, on three cores or more, never start more runs than the machine has cores:
+  `drifold.toml` on all cores but two, the flat macro on one, and the tests and the three blocks in
+  turn on the last. It prints `signoff/pending`, and its status is the worst of the runs. `.ci/run`
+  installs what it needs and calls it.
 
 The runs that are too long for CI record their results, failed runs too, in `doc/results/`:
 
